@@ -1,0 +1,37 @@
+# fickle-ring
+
+fickle-ring is a cell library for IHP SG13G2 at 1.2 V. Its centre is a static symmetric
+Muller C-element drawn as one custom cell, with the cells that a self-timed ring random-bit
+generator needs around it. Every cell is a row cell 3.78 um high that abuts sg13g2_stdcell,
+so you place and route it with OpenROAD beside the kit's own cells.
+
+Each cell has a hand-written schematic (`cells/NAME.spice`) and a Python layout description
+(`cells/NAME.py`) that Magic draws in batch. LEF abstracts are written from the GDS and
+committed in `lef/`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | sets up a local Python environment in `.venv` and builds the library into `build/` |
+| `make check` | runs every test and the whole sign-off, as CI does |
+
+`make check` prints each stage's wall and CPU time and ends with the open items of
+`signoff/pending`.
+
+## Tools
+
+The build needs these tools on PATH, with `PDK_ROOT` pointing at a tree that holds
+ihp-sg13g2: Magic 8.3, netgen, KLayout, ngspice 45 and Python 3.11 or newer. The Python
+packages (klayout, pytest) are installed into `.venv` from PyPI.
+
+Sign-off is the command `signoff`, which must be installed on the machine. The project
+configures it in `signoff/fickle_ring.toml`, which includes the locked specification
+`signoff/fickle_ring.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed
+off. A run that ends `SIGNOFF OPEN` has every failing item listed in `signoff/pending`,
+and no release is cut while that list holds a row.
+
+## Documentation
+
+The user guide is in `doc/` (reStructuredText): the library, the cell template, the cells,
+and the design review table.
