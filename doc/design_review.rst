@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and
+the plan, each hunting one kind of failure (ordinary operation, limits and mode changes,
+budgets). Their figures came from short ngspice runs on schematic approximations and from
+the OpenROAD flow scripts. A second reading of the plan and the specification added the
+cases S1 to S3. The plan was changed for every finding that held, and no limit of the
+specification was eased.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With timing-driven placement on, global placement removes the handshake delay cells
+       and the tap buffers, ports get buffers and tie cells are split, so the block no
+       longer matches its source netlist.
+     - serious
+     - The block's config turns off every step that changes the netlist and marks every
+       instance and net dont_touch before floorplan.
+     - netlist comparison after each flow stage (:doc:`block`)
+   * - R2
+     - The ihp-sg13g2 platform ignores ADDITIONAL_LIBS, so every fr_ instance would be a
+       black box to OpenSTA without an error.
+     - serious
+     - The Liberty files enter as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the
+       flow stops when an fr_ instance has no Liberty cell.
+     - planned in a later step, with the Liberty files
+   * - R3
+     - As a plain cell the block fails the logic check, because its ring taps never settle.
+     - minor
+     - The block's cell entry takes the ring bench instead, with that reason.
+     - planned in a later step, with the ring bench
+   * - R4
+     - Metal2 tracks (0.42 um pitch) and sites (0.48 um) disagree, so no pin can sit on a
+       track at every placement.
+     - minor
+     - Pins are Metal1 shapes at least as large as the kit's smallest input pin
+       (0.0938 um2), and the routed block proves access.
+     - pin sizes in ``lef/``; the routed item of ``signoff run``
+   * - R5
+     - The routed block came after the characteriser, while sign-off needs a routed block
+       as soon as a row cell exists.
+     - minor
+     - A first block with fr_c2_1, fr_strs_1 and kit cells is routed right after the first
+       two cells.
+     - order of work; the routed item of ``signoff run``
+   * - R6
+     - One ngspice point costs 0.7 to 1.8 s, mostly model loading, so per-point runs bring
+       CI to about 185 minutes on 2 cores.
+     - serious
+     - One ngspice process measures a whole table, and every CI stage prints its wall and
+       CPU time.
+     - stage times printed by ``.ci/run``; the table loop is planned with the characteriser
+   * - R7
+     - The 16-stage, 8-token ring ran at 0.92 to 0.95 GHz at ss before layout parasitics,
+       under the first floor of 1000 MHz.
+     - serious
+     - The floor is 500 MHz, the ring stages are sized for speed at ss, taps hang behind
+       minimum inverters, and 6 against 8 tokens is studied.
+     - ring bench at ss, planned in a later step; sizing study in ``benches/studies/``
+   * - R8
+     - Removing an acknowledge delay cannot fail the FIFO test, because the next register's
+       data still changes long after its clock edge.
+     - serious
+     - The early-request fault removes a request delay instead.
+     - planned with the FIFO; see S1 for how the register's setup is checked
+   * - R9
+     - A ring set stage reset instead leaves its neighbours at their power-up values, so the
+       ring holds 6, 8 or 10 tokens by chance.
+     - serious
+     - A reset-state test requires the pattern 1100 at every stage during reset and no
+       unknown value after release, and the lost-token fault must fail it.
+     - planned with the reset and set ring stages
+   * - R10
+     - The network's only odd-degree nodes are its two midpoints, so the output inverter
+       needs a diffusion break, and fr_c2_1 cannot fit eight sites.
+     - minor
+     - fr_c2_1 takes nine sites. Note that nine sites are 16.33 um2, while the plan's
+       17.01 um2 is a width of 4.5 um.
+     - area of fr_c2_1: 9 sites, 16.33 um2 (lvs figure of ``signoff run``, 2026-12-22)
+   * - R11
+     - A charge pulse on Q disturbs the good C-element more than one with its feedback cut,
+       so a pulse cannot find the cut.
+     - serious
+     - The hold bench holds each level for 20 us and prints the droop of Q, and the
+       cut-feedback fault must fail it at ss.
+     - planned with the hold bench
+   * - S1
+     - Icarus Verilog parses ``$setup`` and ``$hold`` but does not run them. A register
+       whose data arrives 10 ps before its edge, inside a 40 ps setup window, still
+       captures the new word and the notifier never toggles, so the FIFO testbench passes
+       while the real register can fail.
+     - serious
+     - The fr_detff_1 model will check setup and hold procedurally, comparing ``$realtime``
+       stamps of data and both clock edges, and a test with data just inside the window
+       must fail.
+     - ``tests/test_icarus_timing.py`` shows Icarus 13 ignoring the checks; the model and
+       its test are planned with fr_detff_1
+   * - S2
+     - The FIFO runs in ngspice only through the ring bench, which moves no words, and its
+       Icarus run uses typical delays. If the kit's delay cells slow by 1.6 and the
+       register by 1.8 at ss, a request delay with margin at tt is short at ss.
+     - serious
+     - An ngspice bench will pass several differing words through the extracted FIFO at tt
+       and ss, and the Icarus testbench will run with routed delays from both corners.
+     - planned with the FIFO
+   * - S3
+     - Resetting the two-phase FIFO after an odd number of words drops in_ack and out_req
+       while in_req and out_ack stay high, so the consumer takes a word that was never sent
+       and stage 1 captures stale data after release.
+     - serious
+     - The FIFO's port description will state that producer and consumer reset with the
+       FIFO and hold in_req and out_ack low before release, and a test will reset after an
+       odd number of words.
+     - planned with the FIFO
+
+Found while drawing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+   * - D1
+     - Magic 8.3.629 kept only part of the second MASKHINTS_PSD rectangle in fr_strs_1, and
+       abutted rows then failed pSD.b (95 places) in the abutment check.
+     - serious
+     - A KLayout step merges the template's bands after Magic (see :doc:`template`).
+   * - D2
+     - The sign-off stretch row c2_area_goal measures fr_c2_1 over the GDS bounding box,
+       which includes the NWell's 0.24 um overhang and half of each rail, and reports
+       21.07 um2 against the cell's 16.33 um2.
+     - minor
+     - None in the design. The row is a stretch row and gates nothing, and the area of
+       record is the boundary area that the lvs check reports.
