@@ -27,10 +27,10 @@ cells: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
 
-build/gds/%.gds: cells/%.py fickle_ring/layout.py fickle_ring/celement.py fickle_ring/draw.py fickle_ring/bands.py template/template.toml $(VENV)/.installed
+build/gds/%.gds: cells/%.py fickle_ring/layout.py fickle_ring/celement.py fickle_ring/draw.py fickle_ring/bands.py fickle_ring/gds.py template/template.toml $(VENV)/.installed
 	$(PYTHON) -m fickle_ring.draw $*
 
-build/lef/%.lef: build/gds/%.gds fickle_ring/lef.py
+build/lef/%.lef: build/gds/%.gds fickle_ring/lef.py fickle_ring/gds.py
 	$(PYTHON) -m fickle_ring.lef $*
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)

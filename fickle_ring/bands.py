@@ -7,6 +7,8 @@
 import sys
 from pathlib import Path
 
+from fickle_ring.gds import read_cell
+
 NWELL = (31, 0)
 PSD = (14, 0)
 BOUNDARY = (189, 4)
@@ -34,17 +36,7 @@ def add_bands(gds, name, template, width):
     """Merge the bands into cell 'name' of 'gds'; returns the area added per layer in um2."""
     import klayout.db as db
 
-    gds = Path(gds)
-    if not gds.is_file():
-        raise BandError(f"{gds} not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise BandError(f"{gds}: KLayout cannot read it ({error})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise BandError(f"{gds}: no cell {name}")
+    layout, cell = read_cell(gds, name, BandError)
     dbu = layout.dbu
 
     added = {}

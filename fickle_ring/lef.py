@@ -6,6 +6,7 @@ from pathlib import Path
 
 from fickle_ring import ROOT
 from fickle_ring.draw import DrawError, load_description, load_template
+from fickle_ring.gds import read_cell
 
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
@@ -40,17 +41,7 @@ def abstract(gds, name, pins, site):
     """Return the LEF MACRO text of cell 'name' in 'gds'; pins maps name to direction and use."""
     import klayout.db as db
 
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"{gds} not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds}: KLayout cannot read it ({error})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise LefError(f"{gds}: no cell {name}")
+    layout, cell = read_cell(gds, name, LefError)
     dbu = layout.dbu
 
     def layer(spec):
