@@ -13,9 +13,9 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 STAGE = /usr/bin/time -f "== stage $(1): %e s wall, %U s user + %S s system CPU"
 SUBMAKE = $(MAKE) --no-print-directory
 
-.PHONY: all cells lef extract views template test unit signoff check clean
+.PHONY: all cells lef extract block views template test unit signoff check clean
 
-all: cells lef extract
+all: cells lef extract block
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -26,6 +26,10 @@ $(VENV)/.installed: pyproject.toml
 cells: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
+
+# place and route fr_trng into build/block
+block: cells
+	$(SUBMAKE) -C block
 
 build/gds/%.gds: cells/%.py fickle_ring/layout.py fickle_ring/celement.py fickle_ring/draw.py fickle_ring/bands.py fickle_ring/gds.py template/template.toml $(VENV)/.installed
 	$(PYTHON) -m fickle_ring.draw $*
@@ -55,7 +59,8 @@ signoff: all
 
 check:
 	@$(call STAGE,install) $(SUBMAKE) $(VENV)/.installed
-	@$(call STAGE,draw and extract) $(SUBMAKE) all
+	@$(call STAGE,draw and extract) $(SUBMAKE) cells lef extract
+	@$(call STAGE,place and route) $(SUBMAKE) block
 	@$(call STAGE,unit tests) $(SUBMAKE) unit
 	@$(call STAGE,signoff run) signoff run $(CONFIG)
 	@echo "== signoff/pending"

@@ -27,14 +27,17 @@ Findings
      - serious
      - The block's config turns off every step that changes the netlist and marks every
        instance and net dont_touch before floorplan.
-     - netlist comparison after each flow stage (:doc:`block`)
+     - netlist comparison after each flow stage of fr_trng, which passes at every stage
+       of the flow run of 2026-12-22 (:doc:`block`), with its failing cases in
+       ``tests/cases/netcompare``
    * - R2
      - The ihp-sg13g2 platform ignores ADDITIONAL_LIBS, so every fr_ instance would be a
        black box to OpenSTA without an error.
      - serious
      - The Liberty files enter as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the
        flow stops when an fr_ instance has no Liberty cell.
-     - planned in a later step, with the Liberty files
+     - the variables are documented for users in :doc:`block`; the block's config and
+       the gate come with the Liberty files, and stand on the pending list until then
    * - R3
      - As a plain cell the block fails the logic check, because its ring taps never settle.
      - minor
@@ -46,14 +49,16 @@ Findings
      - minor
      - Pins are Metal1 shapes at least as large as the kit's smallest input pin
        (0.0938 um2), and the routed block proves access.
-     - pin sizes in ``lef/``; the routed item of ``signoff run``
+     - pin sizes in ``lef/``; the routed item of ``signoff run``, which passes for
+       fr_trng with both cells (2026-12-22)
    * - R5
      - The routed block came after the characteriser, while sign-off needs a routed block
        as soon as a row cell exists.
      - minor
      - A first block with fr_c2_1, fr_strs_1 and kit cells is routed right after the first
        two cells.
-     - order of work; the routed item of ``signoff run``
+     - fr_trng, routed right after the first two cells and before any timing view; the
+       routed item of ``signoff run`` passes (2026-12-22)
    * - R6
      - One ngspice point costs 0.7 to 1.8 s, mostly model loading, so per-point runs bring
        CI to about 185 minutes on 2 cores.

@@ -15,8 +15,9 @@ such stages runs at a rate you can predict after extraction.
 Building and checking
 ---------------------
 
-You need Magic 8.3, netgen, KLayout, ngspice 45, Python 3.11 or newer and the sign-off
-command ``signoff`` on PATH, and ``PDK_ROOT`` pointing at a tree that holds ihp-sg13g2.
+You need Magic 8.3, netgen, KLayout, ngspice 45, Yosys, OpenROAD, Python 3.11 or newer
+and the sign-off command ``signoff`` on PATH, ``PDK_ROOT`` pointing at a tree that holds
+ihp-sg13g2, and ``FLOW_HOME`` pointing at the ``flow`` folder of OpenROAD-flow-scripts.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +25,8 @@ command ``signoff`` on PATH, and ``PDK_ROOT`` pointing at a tree that holds ihp-
    * - Command
      - What it does
    * - ``make``
-     - sets up ``.venv`` and builds every cell into ``build/``: GDS, LEF and the extracted
-       netlist
+     - sets up ``.venv`` and builds every cell into ``build/`` (GDS, LEF and the extracted
+       netlist), then places and routes the block fr_trng
    * - ``make check``
      - runs the unit tests and ``signoff run signoff/fickle_ring.toml``, prints each
        stage's wall and CPU time and then ``signoff/pending``

@@ -1,0 +1,222 @@
+The fr_trng block
+=================
+
+fr_trng is the block that proves the library in a real place-and-route run. It is a
+structural Verilog netlist (``block/fr_trng/fr_trng.v``) that OpenROAD-flow-scripts places
+and routes on the ihp-sg13g2 platform, beside the kit's own cells. ``make block`` runs the
+flow into ``build/block``, and the routed item of ``signoff run`` checks that the block
+uses every row cell as it is drawn now and that its merged GDS passes the kit's DRC and
+LVS.
+
+Contents
+--------
+
+The block holds every row cell of the library in a role, and the spare cells where a cell
+has no role yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cells
+     - State
+   * - self-timed ring
+     - 16 fr_strs_1, stage i with F from stage i - 1 and R from stage i + 1
+     - no reset, so no token count is set yet
+   * - ring tap
+     - sg13g2_inv_1 on stage 0, then sg13g2_buf_1 to ``ring_tap``
+     - built
+   * - pipeline control
+     - four fr_c2_1, each taking the request from the left and the inverted acknowledge
+       from the right through a sg13g2_inv_1
+     - control only, no data path or reset
+   * - spare cells
+     - one fr_c2_1 and one fr_strs_1, inputs tied through sg13g2_tielo and sg13g2_tiehi
+     - built
+
+The ring needs the ring stages with set and reset (fr_strss_1 and fr_strsr_1) before it
+can hold a stated token count. The reference ring, the sampler and the FIFO's data path
+come with their cells.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - ring_tap
+     - output
+     - stage 0 of the ring through a minimum inverter and a buffer
+   * - in_req
+     - input
+     - request into the pipeline (two-phase)
+   * - in_ack
+     - output
+     - acknowledge of the first stage
+   * - out_req
+     - output
+     - request out of the last stage
+   * - out_ack
+     - input
+     - acknowledge from the consumer
+
+Rules for the FIFO
+------------------
+
+The FIFO's data path, its reset and its testbench are not built yet. They will follow
+these rules, and each stands on the pending list until its test exists.
+
+* The fr_detff_1 model checks setup and hold in procedural code that compares
+  ``$realtime`` stamps of D and of both CLK edges, and drives Q unknown on a violation,
+  because Icarus Verilog parses ``$setup`` and ``$hold`` but never runs them. A test with
+  data just inside the setup window must see Q unknown.
+* The extracted FIFO passes several differing words in ngspice at tt and at ss, and the
+  Icarus testbench runs with routed delays of both corners, because the kit's delay cells
+  and the custom registers need not slow down by the same factor.
+* The producer and consumer reset with the FIFO. They lower in_req and out_ack only
+  after ``fifo_reset_b`` has fallen, hold them low until it has risen, and ignore in_ack
+  and out_req while it is low. A testbench resets after an odd number of words, when
+  every handshake wire is high.
+
+Using the cells in OpenROAD-flow-scripts
+----------------------------------------
+
+The cells need no platform of their own. Hand the flow the LEF abstracts and the GDS, and
+hand it the netlist as you wrote it.
+
+.. list-table:: Flow variables
+   :header-rows: 1
+
+   * - Variable
+     - Value in fr_trng
+     - Why
+   * - ADDITIONAL_LEFS
+     - ``lef/fr_*.lef``
+     - abstracts of the library's cells
+   * - ADDITIONAL_GDS
+     - ``build/gds/fr_*.gds``
+     - merged into the final GDS
+   * - ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS
+     - not set yet
+     - the Liberty files are not built yet (see below)
+   * - SYNTH_NETLIST_FILES
+     - the block's netlist
+     - the synthesis step copies it instead of running Yosys
+   * - PRE_FLOORPLAN_TCL
+     - ``dont_touch.tcl``
+     - every instance and net is dont_touch before floorplan
+   * - PRE_PDN_TCL, POST_PDN_TCL
+     - ``before_pdn.tcl``, ``after_pdn.tcl``
+     - lift and restore the mark around the supply connection
+   * - GPL_TIMING_DRIVEN
+     - 0
+     - timing-driven placement removes buffers
+   * - DONT_BUFFER_PORTS
+     - 1
+     - no buffer is added on a port
+   * - SKIP_REPAIR_TIE_FANOUT
+     - 1
+     - tie cells are not split or duplicated
+   * - SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR
+     - 1
+     - no repair step resizes or buffers a cell
+   * - SKIP_ANTENNA_REPAIR, SKIP_ANTENNA_REPAIR_POST_DRT
+     - 1
+     - no diode is inserted
+   * - FILL_CELLS
+     - sg13g2_fill_1, _2, _4 and _8
+     - fill only, no decap
+   * - OR_SEED
+     - 1
+     - repeatable placement
+
+A self-timed circuit has no clock that the flow can time, and its delays are part of its
+function. The flow's repair steps treat a ring stage's load, a tap buffer or a handshake
+delay cell as something to optimise. With GPL_TIMING_DRIVEN at its default, global
+placement calls ``remove_buffers`` and deletes the tap buffer and every delay cell, and
+port buffering, tie fanout repair and timing repair add or resize cells. Any of these
+changes the ring's period or breaks a handshake's bundling constraint, and the block no
+longer matches the netlist that you simulated. Synthesis would also break the ring and the
+pipeline loops at an arbitrary pin, so the netlist goes in as written.
+
+Note that the flow's ``global_connect`` skips every instance that is dont_touch, which
+would leave the cells' VDD and VSS pins off the supply nets. ``before_pdn.tcl`` therefore
+lifts the mark for the supply connection, and ``after_pdn.tcl`` sets it again.
+
+The platform's list of fill cells also holds sg13g2_decap_4 and sg13g2_decap_8. They break
+the kit's DRC rule M1.b, and a decap is an added instance, so FILL_CELLS names the fill
+cells alone.
+
+The ihp-sg13g2 platform builds its Liberty list from the kit's typical library and
+ADDITIONAL_TYP_LIBS only, and ignores ADDITIONAL_LIBS. When the library's Liberty files
+exist, they must enter as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, or every fr_
+instance is a black box to OpenSTA without an error. The gate that stops the flow in that
+case comes with the Liberty files.
+
+The platform's power ring needs a core of at least 100 um with 20 um of die around it, so
+the block's die is 142.56 um by 142.38 um although its cells take under 500 um2.
+
+Netlist comparison
+------------------
+
+After each flow stage the block's Makefile writes the stage's netlist from its database,
+with supply pins, and compares it with the source netlist:
+
+.. code-block:: sh
+
+   python -m fickle_ring.netcompare block/fr_trng/fr_trng.v build/block/netlists/3_place.v
+
+Both netlists are read through Yosys (``read_verilog`` and ``write_json``), with no cell
+elaborated. The comparison requires the same instances with the same masters, the same
+ports, and every source net present as the same set of pins and ports, under any name.
+The stage may add only sg13g2_fill cells, and every instance's VDD and VSS must be on the
+nets of those names. A missing or unreadable netlist, a syntax error or a missing Yosys
+fails the comparison, and so does any difference, which stops the flow.
+
+.. list-table:: Test cases in ``tests/cases/netcompare``
+   :header-rows: 1
+
+   * - Case
+     - Expected
+   * - ``fill_added.v``, ``escaped_names.v``
+     - pass
+   * - ``buffer_added.v``
+     - fail, an added sg13g2_buf_1
+   * - ``instance_removed.v``
+     - fail, the tap buffer is missing
+   * - ``connection_swapped.v``
+     - fail, the A and B inputs of one fr_c2_1 exchanged
+   * - ``master_changed.v``
+     - fail, sg13g2_buf_1 became sg13g2_buf_2
+   * - ``decap_added.v``
+     - fail, a decap is not a fill cell
+   * - ``supply_open.v``
+     - fail, a tie cell's VSS is open
+   * - ``garbled.v``, a missing file
+     - fail
+
+Results
+-------
+
+These figures come from the flow run of ``make block`` on 2026-12-22, on an 8-core machine
+with NUM_CORES = 4, and from the routed item of ``signoff run`` on the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - instances of the netlist
+     - 32: 22 fr_ cells, 5 inverters, 1 buffer, 4 tie cells
+   * - cell area
+     - 484 um2, of which 420.94 um2 is fr_ cells
+   * - fill cells added
+     - 701
+   * - die
+     - 142.56 um by 142.38 um, core utilisation 5 percent
+   * - netlist comparison
+     - passes after synthesis, floorplan, placement, CTS, routing and finish
+   * - kit DRC and LVS of the merged GDS
+     - no violation, 328 devices match (routed item)
+   * - flow time
+     - 34 s wall, 66 s CPU

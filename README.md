@@ -13,7 +13,7 @@ committed in `lef/`.
 
 | Command | What it does |
 |---|---|
-| `make` | sets up a local Python environment in `.venv` and builds the library into `build/` |
+| `make` | sets up a local Python environment in `.venv`, builds the library into `build/` and routes the block fr_trng |
 | `make check` | runs every test and the whole sign-off, as CI does |
 
 `make check` prints each stage's wall and CPU time and ends with the open items of
@@ -22,8 +22,10 @@ committed in `lef/`.
 ## Tools
 
 The build needs these tools on PATH, with `PDK_ROOT` pointing at a tree that holds
-ihp-sg13g2: Magic 8.3, netgen, KLayout, ngspice 45 and Python 3.11 or newer. The Python
-packages (klayout, pytest) are installed into `.venv` from PyPI.
+ihp-sg13g2: Magic 8.3, netgen, KLayout, ngspice 45, Yosys, OpenROAD and Python 3.11 or
+newer. `FLOW_HOME` must point at the `flow` folder of OpenROAD-flow-scripts, which places
+and routes the block fr_trng. The Python packages (klayout, pytest) are installed into
+`.venv` from PyPI.
 
 Sign-off is the command `signoff`, which must be installed on the machine. The project
 configures it in `signoff/fickle_ring.toml`, which includes the locked specification
@@ -34,4 +36,4 @@ and no release is cut while that list holds a row.
 ## Documentation
 
 The user guide is in `doc/` (reStructuredText): the library, the cell template, the cells,
-and the design review table.
+the routed block and the design review table.
