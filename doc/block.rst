@@ -198,8 +198,9 @@ fails the comparison, and so does any difference, which stops the flow.
 Results
 -------
 
-These figures come from the flow run of ``make block`` on 2026-12-22, on an 8-core machine
-with NUM_CORES = 4, and from the routed item of ``signoff run`` on the same day.
+These figures come from the run of ``.ci/run`` on a clean clone on 2026-12-22, on an
+8-core machine with NUM_CORES = 4: the flow's report, the routed item of ``signoff run``
+and the stage times that ``make check`` prints.
 
 .. list-table::
    :header-rows: 1
@@ -219,4 +220,4 @@ with NUM_CORES = 4, and from the routed item of ``signoff run`` on the same day.
    * - kit DRC and LVS of the merged GDS
      - no violation, 328 devices match (routed item)
    * - flow time
-     - 34 s wall, 66 s CPU
+     - 33 s wall, 64 s CPU, netlist comparisons included
