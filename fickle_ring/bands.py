@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from fickle_ring.gds import read_cell
+from fickle_ring.template import TemplateError, load_template
 
 NWELL = (31, 0)
 PSD = (14, 0)
@@ -56,15 +57,13 @@ def add_bands(gds, name, template, width):
 
 
 def main(argv=None):
-    from fickle_ring.draw import DrawError, load_template
-
     args = sys.argv[1:] if argv is None else argv
     if len(args) != 3:
         print("usage: python -m fickle_ring.bands GDS CELL WIDTH_UM", file=sys.stderr)
         return 2
     try:
         added = add_bands(args[0], args[1], load_template(), float(args[2]))
-    except (BandError, DrawError, ValueError) as error:
+    except (BandError, TemplateError, ValueError) as error:
         print(f"bands: {error}", file=sys.stderr)
         return 1
     print("bands: " + ", ".join(f"{l}/{d} +{a:.3f} um2" for (l, d), a in added.items()))

@@ -6,28 +6,18 @@ import os
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from fickle_ring import ROOT
 from fickle_ring.bands import BandError, add_bands
 from fickle_ring.layout import LayoutError
+from fickle_ring.template import TemplateError, load_template
 
 MAGIC_TIMEOUT = 300
 
 
 class DrawError(RuntimeError):
     pass
-
-
-def load_template(path=ROOT / "template" / "template.toml"):
-    path = Path(path)
-    if not path.is_file():
-        raise DrawError(f"template table {path} not found; run 'make template'")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DrawError(f"template table {path}: {error}") from None
 
 
 def load_description(path):
@@ -103,7 +93,7 @@ def main(argv=None):
             cell, gds, drc = draw(name, build_dir=Path(args.build), template=template)
             print(f"draw: {name} -> {gds} ({cell.width} x {cell.height} um, {drc}, "
                   f"{time.monotonic() - start:.1f} s)", flush=True)
-    except (DrawError, BandError, LayoutError, ValueError) as error:
+    except (DrawError, TemplateError, BandError, LayoutError, ValueError) as error:
         print(f"draw: {error}", file=sys.stderr)
         return 1
     return 0

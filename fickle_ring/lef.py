@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 from fickle_ring import ROOT
-from fickle_ring.draw import DrawError, load_description, load_template
+from fickle_ring.draw import DrawError, load_description
+from fickle_ring.template import TemplateError, load_template
 from fickle_ring.gds import read_cell
 
 METAL1 = (8, 0)
@@ -149,7 +150,7 @@ def main(argv=None):
             out = Path(args.out) / f"{name}.lef"
             write(name, Path(args.gds) / f"{name}.gds", out, template)
             print(f"lef: {name} -> {out}", flush=True)
-    except (LefError, DrawError) as error:
+    except (LefError, DrawError, TemplateError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
     return 0

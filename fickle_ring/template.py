@@ -5,7 +5,10 @@ import collections
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
+
+from fickle_ring import ROOT
 
 LIBRARY = "sg13g2_stdcell"
 
@@ -28,6 +31,16 @@ HEADER = """\
 
 class TemplateError(RuntimeError):
     pass
+
+
+def load_template(path=ROOT / "template" / "template.toml"):
+    path = Path(path)
+    if not path.is_file():
+        raise TemplateError(f"template table {path} not found; run 'make template'")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise TemplateError(f"template table {path}: {error}") from None
 
 
 def kit_files(pdk_root, kit):
@@ -167,6 +180,11 @@ def measure_gds(path):
     return cells, {key: seen[key].most_common(1)[0] for key in needed}
 
 
+def smallest_pins(pins):
+    """The input pin of least area and the one of least width."""
+    return min(pins, key=lambda pin: pin["area"]), min(pins, key=lambda pin: pin["width"])
+
+
 def build(pdk_root, kit):
     lef_path, gds_path = kit_files(pdk_root, kit)
     print(f"template: reading {lef_path}", flush=True)
@@ -179,8 +197,7 @@ def build(pdk_root, kit):
         raise TemplateError(f"kit {kit}: LEF site height {lef['height']} differs from the "
                             f"GDS cell height {height}")
     layers = collections.Counter(layer for pin in lef["pins"] for layer in pin["layers"])
-    smallest = min(lef["pins"], key=lambda pin: pin["area"])
-    narrowest = min(lef["pins"], key=lambda pin: pin["width"])
+    smallest, narrowest = smallest_pins(lef["pins"])
     taps, tap_agree = gds["taps_in_cell"]
 
     def entry(key):

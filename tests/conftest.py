@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 @pytest.fixture(scope="session")
 def template():
-    from fickle_ring.draw import load_template
+    from fickle_ring.template import load_template
     return load_template()
 
 

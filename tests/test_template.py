@@ -81,7 +81,14 @@ def test_smallest_pin_in_either_order(tmp_path, order):
     sides = {"big": 0.5, "small": 0.3}
     path = tmp_path / "cells.lef"
     path.write_text(LEF_HEAD + "".join(macro(f"cell_{n}", sides[n]) for n in order))
-    pins = tpl.read_lef(path)["pins"]
-    smallest = min(pins, key=lambda pin: pin["area"])
-    assert smallest["cell"] == "cell_small"
+    smallest, narrowest = tpl.smallest_pins(tpl.read_lef(path)["pins"])
+    assert smallest["cell"] == "cell_small" and narrowest["cell"] == "cell_small"
     assert smallest["area"] == pytest.approx(0.09)
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(tpl.TemplateError, match="not found"):
+        tpl.load_template(tmp_path / "template.toml")
+    (tmp_path / "template.toml").write_text("[cell\nheight = ")
+    with pytest.raises(tpl.TemplateError, match="template.toml"):
+        tpl.load_template(tmp_path / "template.toml")
