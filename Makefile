@@ -5,17 +5,25 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fickle_ring.toml
 
+CORNERS := tt ss
+WORKERS ?= 4
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+FIGURES := build/characterise/figures.json
+LIBS := $(CORNERS:%=build/lib/fickle_ring_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CDL := build/cdl/fickle_ring.cdl
+REPORTS := build/reports/arcs.txt build/reports/kit_celement_tt.txt
 
 # each stage of 'make check' prints its wall and CPU time
 STAGE = /usr/bin/time -f "== stage $(1): %e s wall, %U s user + %S s system CPU"
 SUBMAKE = $(MAKE) --no-print-directory
 
-.PHONY: all cells lef extract block views template test unit signoff check clean
+.PHONY: all cells lef extract liberty verilog cdl reports block views template test unit signoff check clean
 
-all: cells lef extract block
+all: cells lef extract liberty verilog cdl reports block
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -26,6 +34,11 @@ $(VENV)/.installed: pyproject.toml
 cells: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
+
+liberty: $(LIBS)
+verilog: $(VERILOG)
+cdl: $(CDL)
+reports: $(REPORTS)
 
 # place and route fr_trng into build/block
 block: cells
@@ -40,9 +53,32 @@ build/lef/%.lef: build/gds/%.gds fickle_ring/lef.py fickle_ring/gds.py
 build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
 	signoff extract $(CONFIG) $*
 
-# copy rebuilt abstracts over the committed ones
-views: $(LEF)
+$(FIGURES): $(EXTRACTED) cells/logic.toml fickle_ring/characterise.py fickle_ring/logic.py
+	$(PYTHON) -m fickle_ring.characterise --workers $(WORKERS) --out $@ $(CELLS)
+
+build/lib/fickle_ring_%.lib: $(FIGURES) fickle_ring/liberty.py $(CELLS:%=lef/%.lef)
+	$(PYTHON) -m fickle_ring.liberty --corner $* --figures $(FIGURES) --out $@
+
+$(VERILOG) &: build/lib/fickle_ring_tt.lib fickle_ring/verilog.py
+	$(PYTHON) -m fickle_ring.verilog --lib $< --out build/verilog $(CELLS)
+
+$(CDL): $(CELLS:%=cells/%.spice) fickle_ring/cdl.py $(VENV)/.installed
+	$(PYTHON) -m fickle_ring.cdl --out $@ $(CELLS:%=cells/%.spice)
+
+build/reports/arcs.txt: $(LIBS) fickle_ring/arcreport.py
+	$(PYTHON) -m fickle_ring.arcreport --out $@ $(LIBS)
+
+build/reports/kit_celement_tt.txt: fickle_ring/kitref.py $(VENV)/.installed
+	$(PYTHON) -m fickle_ring.kitref --out $@
+
+# copy rebuilt views over the committed ones
+views: $(LEF) $(LIBS) $(VERILOG) $(CDL) $(REPORTS)
+	mkdir -p lib verilog cdl reports
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+	cp $(CDL) cdl/
+	cp $(REPORTS) reports/
 
 # regenerate the template table from the kit
 template: $(VENV)/.installed
@@ -60,6 +96,7 @@ signoff: all
 check:
 	@$(call STAGE,install) $(SUBMAKE) $(VENV)/.installed
 	@$(call STAGE,draw and extract) $(SUBMAKE) cells lef extract
+	@$(call STAGE,characterise) $(SUBMAKE) liberty verilog cdl reports
 	@$(call STAGE,place and route) $(SUBMAKE) block
 	@$(call STAGE,unit tests) $(SUBMAKE) unit
 	@$(call STAGE,signoff run) signoff run $(CONFIG)

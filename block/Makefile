@@ -14,8 +14,10 @@ DONE := $(WORK)/$(DESIGN).done
 CELLS := $(notdir $(basename $(sort $(wildcard $(ROOT)/lef/fr_*.lef))))
 LEF := $(CELLS:%=$(ROOT)/lef/%.lef)
 GDS := $(CELLS:%=$(ROOT)/build/gds/%.gds)
+LIBS := $(ROOT)/lib/fickle_ring_tt.lib $(ROOT)/lib/fickle_ring_ss.lib
 INPUTS := $(SOURCE) $(wildcard $(DESIGN)/*.mk $(DESIGN)/*.tcl $(DESIGN)/*.sdc) \
-          write_netlist.tcl Makefile $(ROOT)/fickle_ring/netcompare.py $(LEF) $(GDS)
+          write_netlist.tcl liberty_check.tcl Makefile $(ROOT)/fickle_ring/netcompare.py \
+          $(LEF) $(GDS) $(LIBS)
 
 PYTHON := $(firstword $(wildcard $(ROOT)/.venv/bin/python) python3)
 ORFS = $(MAKE) --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile \

@@ -97,14 +97,15 @@ hand it the netlist as you wrote it.
      - ``build/gds/fr_*.gds``
      - merged into the final GDS
    * - ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS
-     - not set yet
-     - the Liberty files are not built yet (see below)
+     - ``lib/fickle_ring_tt.lib``, ``lib/fickle_ring_ss.lib``
+     - timing views for OpenSTA (see below)
    * - SYNTH_NETLIST_FILES
      - the block's netlist
      - the synthesis step copies it instead of running Yosys
    * - PRE_FLOORPLAN_TCL
-     - ``dont_touch.tcl``
-     - every instance and net is dont_touch before floorplan
+     - ``before_floorplan.tcl``
+     - checks that every fr_ instance has a Liberty cell, then marks every instance and
+       net dont_touch
    * - PRE_PDN_TCL, POST_PDN_TCL
      - ``before_pdn.tcl``, ``after_pdn.tcl``
      - lift and restore the mark around the supply connection
@@ -148,10 +149,16 @@ the kit's DRC rule M1.b, and a decap is an added instance, so FILL_CELLS names t
 cells alone.
 
 The ihp-sg13g2 platform builds its Liberty list from the kit's typical library and
-ADDITIONAL_TYP_LIBS only, and ignores ADDITIONAL_LIBS. When the library's Liberty files
-exist, they must enter as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, or every fr_
-instance is a black box to OpenSTA without an error. The gate that stops the flow in that
-case comes with the Liberty files.
+ADDITIONAL_TYP_LIBS only, and ignores ADDITIONAL_LIBS. The library's Liberty files must
+therefore enter as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, or every fr_ instance is
+a black box to OpenSTA without an error. ``block/liberty_check.tcl`` stops the flow at
+floorplan when an fr_ instance has no Liberty cell, and you can source it in your own
+flow:
+
+.. code-block:: tcl
+
+   source block/liberty_check.tcl
+   check_library_cells fr_*
 
 The platform's power ring needs a core of at least 100 um with 20 um of die around it, so
 the block's die is 142.56 um by 142.38 um although its cells take under 500 um2.

@@ -65,8 +65,9 @@ in um.
      - 14
 
 The output inverter of fr_c2_1 is a first estimate for equal rise and fall at tt, with a
-PMOS 1.53 times as wide as its NMOS. The ratio of rise to fall time
-is measured by the balance bench, which is not built yet. fr_strs_1 has wider networks
+PMOS 1.53 times as wide as its NMOS. The tt Liberty shows that the estimate is short: at
+64.8 fF the rise slew is 1.28 times the fall slew. The balance bench, which is not built
+yet, will measure the ratio and the output inverter will be sized again. fr_strs_1 has wider networks
 because the ring's period is set at ss by the slowest pair of neighbouring stages, and its
 sizes will be set by the ring sizing study.
 
@@ -95,6 +96,54 @@ lvs figures ``CELL.area_um2`` of ``signoff run signoff/fickle_ring.toml`` on 202
 For comparison, the kit's LEF gives sg13g2_mux2_1 (six gate columns, like fr_c2_1) 10
 sites and sg13g2_xor2_1 8 sites. fr_c2_1 meets the stretch bound of the specification, 17.01 um2, with nine sites.
 
-Note that ``signoff`` judges the stretch row c2_area_goal on the bounding box of the GDS,
-which includes the NWell overhang and half of each rail, and reports 21.07 um2 there. The
-area of record is the boundary area of the lvs figure.
+Beside the kit
+--------------
+
+The table sets fr_c2_1 beside a C-element built from sg13g2_stdcell gates in the majority
+form, Q = NAND3(NAND2(A, B), NAND2(A, Q), NAND2(B, Q)), at tt and the middle point of the
+kit's grid (input slew 329.4 ps, load 64.8 fF). The fr_c2_1 figures are the entries of
+``lib/fickle_ring_tt.lib`` from the characterisation run of ``make liberty`` on
+2026-12-22. The kit figures come from ``reports/kit_celement_tt.txt``, which
+``fickle_ring/kitref.py`` sums along the critical path from the kit's own tt Liberty, with
+each stage loaded by the pins it drives and Q loaded by the point's load plus the two
+feedback inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fr_c2_1
+     - kit gates
+   * - A to Q delay, rise / fall (ps)
+     - 361.7 / 328.8
+     - 352.4 / 575.5
+   * - B to Q delay, rise / fall (ps)
+     - 364.3 / 330.6
+     - 354.0 / 577.0
+   * - Q slew, rise / fall (ps)
+     - 338.2 / 265.2
+     - 298.6 / 583.2
+   * - input capacitance, A / B (fF)
+     - 3.60 / 3.83
+     - 5.77 / 5.86
+   * - internal energy of a Q edge from A, rise / fall (fJ)
+     - 5.75 / 13.03
+     - 4.72 / 7.54
+   * - leakage, mean over the six held states (pW)
+     - 133.0
+     - 406.1
+   * - area (um2) and sites
+     - 16.33, 9
+     - 30.84, 17
+
+The kit form is 3 percent faster on the rising edge and 1.75 times slower on the falling
+one,
+because its NAND3 pulls Q down through three series NMOS. fr_c2_1 takes about half the
+area, capacitance and leakage. The kit's energy counts only the two gates on the path and
+leaves out the feedback NAND2s, which switch after Q, so it is low. ``tests/test_kitref.py``
+simulates the same four kit gates in ngspice and finds every summed delay within 2.4
+percent of the simulation.
+
+Note that the stretch row c2_area_goal of ``signoff`` measures fr_c2_1 on the bounding box
+of the GDS, NWell overhang and half of each rail included, and reports 21.07 um2 there,
+while the placement area of nine sites is 16.33 um2.

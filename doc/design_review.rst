@@ -36,8 +36,10 @@ Findings
      - serious
      - The Liberty files enter as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the
        flow stops when an fr_ instance has no Liberty cell.
-     - the variables are documented for users in :doc:`block`; the block's config and
-       the gate come with the Liberty files, and stand on the pending list until then
+     - fr_trng takes ``lib/fickle_ring_tt.lib`` and ``lib/fickle_ring_ss.lib`` as
+       ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and its floorplan step stops when an
+       fr_ instance has no Liberty cell; ``tests/test_block_liberty.py`` cuts fr_strs_1
+       from a copy of the Liberty and requires the check to fail
    * - R3
      - As a plain cell the block fails the logic check, because its ring taps never settle.
      - minor
@@ -65,14 +67,16 @@ Findings
      - serious
      - One ngspice process measures a whole table, and every CI stage prints its wall and
        CPU time.
-     - stage times printed by ``.ci/run``; the table loop is planned with the characteriser
+     - stage times printed by ``.ci/run``; one ngspice process measures a whole table, and
+       characterising both cells at both corners took 2.5 CPU-minutes in the run of
+       2026-12-22 (:doc:`views`)
    * - R7
      - The 16-stage, 8-token ring ran at 0.92 to 0.95 GHz at ss before layout parasitics,
        under the first floor of 1000 MHz.
      - serious
      - The floor is 500 MHz, the ring stages are sized for speed at ss, taps hang behind
        minimum inverters, and 6 against 8 tokens is studied.
-     - ring bench at ss, planned in a later step; sizing study in ``benches/studies/``
+     - ring bench at ss and the ring sizing study, both planned in a later step
    * - R8
      - Removing an acknowledge delay cannot fail the FIFO test, because the next register's
        data still changes long after its clock edge.

@@ -18,9 +18,9 @@ LIBRARY_CELLS := $(notdir $(basename $(sort $(wildcard $(PROJECT_ROOT)/lef/fr_*.
 export ADDITIONAL_LEFS = $(LIBRARY_CELLS:%=$(PROJECT_ROOT)/lef/%.lef)
 export ADDITIONAL_GDS = $(LIBRARY_CELLS:%=$(PROJECT_ROOT)/build/gds/%.gds)
 
-# The library has no Liberty yet, so OpenSTA sees the fr_ cells as black boxes.
-# When it exists it must enter as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS,
-# because the ihp-sg13g2 platform ignores ADDITIONAL_LIBS.
+# The ihp-sg13g2 platform ignores ADDITIONAL_LIBS, so the Liberty files must enter here.
+export ADDITIONAL_TYP_LIBS = $(PROJECT_ROOT)/lib/fickle_ring_tt.lib
+export ADDITIONAL_SLOW_LIBS = $(PROJECT_ROOT)/lib/fickle_ring_ss.lib
 
 # floorplan
 # The platform's power ring needs a core of at least 100 um with 20 um of die
@@ -29,7 +29,7 @@ export DIE_AREA = 0 0 142.56 142.38
 export CORE_AREA = 20.16 20.16 122.40 122.22
 
 # keep the netlist as written
-export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/before_floorplan.tcl
 export PRE_PDN_TCL = $(BLOCK_DIR)/before_pdn.tcl
 export POST_PDN_TCL = $(BLOCK_DIR)/after_pdn.tcl
 export SKIP_REPAIR_TIE_FANOUT = 1

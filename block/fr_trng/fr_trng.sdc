@@ -1,5 +1,4 @@
 # fr_trng constraints
 
-# The block has no clock. The ring and the pipeline are self-timed, and the fr_
-# cells have no Liberty yet.
+# The block has no clock. The ring and the pipeline are self-timed.
 current_design fr_trng

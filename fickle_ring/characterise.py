@@ -1,0 +1,516 @@
+"""Characterise extracted cells in ngspice and write Liberty tables."""
+
+import argparse
+import concurrent.futures
+import itertools
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from fickle_ring import ROOT, logic
+
+KIT = "ihp-sg13g2"
+NGSPICE_TIMEOUT = 900
+QUICK_SLEW = 50e-12
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    kit_lib: str
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.2, 25, "sg13g2_stdcell_typ_1p20V_25C.lib"),
+    "ss": Corner("ss", "ss", 1.08, 125, "sg13g2_stdcell_slow_1p08V_125C.lib"),
+}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def kit_grid(corner, path=None):
+    """Index grids, thresholds and units of the kit's sg13g2_stdcell Liberty of this corner."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path or pdk_root() / KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / corner.kit_lib)
+    if not path.is_file():
+        raise CharacteriseError(f"kit Liberty {path} not found")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise CharacteriseError(f"{path}: cannot parse it ({str(error).splitlines()[0]})") from None
+
+    def number(key):
+        value = library[key]
+        if value is None:
+            raise CharacteriseError(f"{path}: no {key}")
+        return float(value)
+
+    def index(group, key):
+        text = group.get(key)
+        if text is None:
+            raise CharacteriseError(f"{path}: template {group.args[0]} has no {key}")
+        return [float(word) for word in str(text[0] if isinstance(text, list) else text).strip('"').split(",")]
+
+    templates = {str(group.args[0]): group for kind in ("lu_table_template", "power_lut_template")
+                 for group in library.get_groups(kind)}
+    for name in ("TIMING_DELAY_7x7ds1", "POWER_7x7ds1", "passive_POWER_7x1ds1"):
+        if name not in templates:
+            raise CharacteriseError(f"{path}: no template {name}")
+    if str(library["time_unit"]).strip('"') != "1ns" or str(library["capacitive_load_unit"]) != "[1, 'pf']":
+        raise CharacteriseError(f"{path}: units are not 1ns and 1pf")
+    grid = {
+        "slews": [value * 1e-9 for value in index(templates["TIMING_DELAY_7x7ds1"], "index_1")],
+        "loads": [value * 1e-12 for value in index(templates["TIMING_DELAY_7x7ds1"], "index_2")],
+        "input": number("input_threshold_pct_rise") / 100,
+        "output": number("output_threshold_pct_rise") / 100,
+        "lower": number("slew_lower_threshold_pct_rise") / 100,
+        "upper": number("slew_upper_threshold_pct_rise") / 100,
+        "derate": number("slew_derate_from_library"),
+        "voltage": number("nom_voltage"),
+        "temperature": number("nom_temperature"),
+    }
+    for key in ("input_threshold_pct_fall", "output_threshold_pct_fall"):
+        if number(key) / 100 != grid[key.split("_")[0]]:
+            raise CharacteriseError(f"{path}: rise and fall thresholds differ")
+    if abs(grid["voltage"] - corner.vdd) > 1e-6 or abs(grid["temperature"] - corner.temp) > 1e-6:
+        raise CharacteriseError(f"{path}: {grid['voltage']} V, {grid['temperature']} C is not corner {corner.name}")
+    return grid
+
+
+# netlist
+
+def subcircuit_ports(netlist, cell):
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacteriseError(f"extracted netlist {path} not found; run 'signoff extract'")
+    text = path.read_text(errors="replace")
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    if not match or not re.search(rf"^\.ends\b", text[match.end():], re.M | re.I):
+        raise CharacteriseError(f"{path}: no complete .subckt {cell}")
+    ports = match.group(1).split()
+    for supply in ("VDD", "VSS"):
+        if supply not in ports:
+            raise CharacteriseError(f"{path}: {cell} has no port {supply}")
+    return ports
+
+
+def ramp(slew, grid):
+    """Rail-to-rail time of a straight input edge whose measured slew is 'slew'."""
+    return slew * grid["derate"] / (grid["upper"] - grid["lower"])
+
+
+def settle_time(load):
+    return 1e-9 + 30e-9 * load / 1e-12
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def input_waves(cell_logic, path, pin, slew, load, corner, grid):
+    """PWL points of each input: walk 'path', then move 'pin'; returns (waves, edge centre, end)."""
+    step = settle_time(load)
+    quick = ramp(QUICK_SLEW, grid)
+    measured = ramp(slew, grid)
+    vectors = list(path) + [cell_logic.flip(path[-1], pin)]
+    centre = len(path) * step
+    waves = {}
+    for at, name in enumerate(cell_logic.inputs):
+        points = [(0.0, vectors[0][at] * corner.vdd)]
+        for index in range(1, len(vectors)):
+            old, new = vectors[index - 1][at], vectors[index][at]
+            middle = index * step
+            half = (measured if index == len(vectors) - 1 else quick) / 2
+            # keep a point at every possible edge so that every run has the same count
+            points.append((middle - half, old * corner.vdd))
+            points.append((middle + half, new * corner.vdd))
+        waves[name] = points
+    return waves, centre, centre + measured / 2 + step
+
+
+def tran_line(slew, load, start, end, grid):
+    """A step of a tenth of the faster of the input ramp and an estimate of the output edge."""
+    output_edge = 25e-12 + 4.5e-12 * load / 1e-15
+    step = max(0.5e-12, min(ramp(slew, grid), output_edge) / 10)
+    return f"tran {step:.4g} {end + 20e-12:.6g} {start - 1e-9:.6g} {step:.4g}"
+
+
+def deck_head(cell, netlist, ports, corner, title):
+    nodes = " ".join(port.lower() for port in ports)
+    return [
+        f"* {title}",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".temp {corner.temp}",
+        f'.include "{Path(netlist).resolve()}"',
+        f"xdut {nodes} {cell}",
+        f"vvdd vdd 0 {corner.vdd}",
+        "vvss vss 0 0",
+    ]
+
+
+# one table
+
+def table_deck(cell_logic, netlist, ports, corner, grid, pin, state, points, title):
+    """A deck that runs every (slew, load) point of one edge from one held state."""
+    path = cell_logic.path(state)
+    output = cell_logic.output.lower()
+    first = input_waves(cell_logic, path, pin, *points[0], corner, grid)[0]
+    lines = deck_head(cell_logic.name, netlist, ports, corner, title)
+    lines += [f"v{name.lower()} {name.lower()} 0 pwl({pwl(points)})" for name, points in first.items()]
+    lines += [f"cload {output} 0 {points[0][1]:.6g}", ".option noinit", ".control", "set num_threads=1"]
+    rising = cell_logic.next(cell_logic.flip(path[-1], pin), state[1]) == 1
+    moving = cell_logic.flip(path[-1], pin)[cell_logic.inputs.index(pin)] == 1
+    sense = "rise" if rising else "fall"
+    levels = {key: grid[key] * corner.vdd for key in ("output", "lower", "upper")}
+    for index, (slew, load) in enumerate(points):
+        waves, centre, end = input_waves(cell_logic, path, pin, slew, load, corner, grid)
+        start = centre - ramp(slew, grid) / 2
+        for name, wave in waves.items():
+            lines.append(f"alter @v{name.lower()}[pwl] = [ {pwl(wave)} ]")
+        lines.append(f"alter cload = {load:.6g}")
+        lines.append(tran_line(slew, load, start, end, grid))
+        lines += [
+            f'echo "point {index} centre {centre:.9g} end {end:.9g}"',
+            f"meas tran t50 when v({output})={levels['output']:.6g} {sense}=1 td={start:.6g}",
+            f"meas tran t20 when v({output})={levels['lower']:.6g} {sense}=1 td={start:.6g}",
+            f"meas tran t80 when v({output})={levels['upper']:.6g} {sense}=1 td={start:.6g}",
+            f"meas tran qvdd integ i(vvdd) from={start:.6g} to={end:.6g}",
+            f"meas tran qin integ i(v{pin.lower()}) from={start:.6g} to={end:.6g}",
+            f"meas tran vend find v({output}) at={end:.6g}",
+            "print t50 t20 t80 qvdd qin vend",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", rising, moving
+
+
+def quiet_deck(cell_logic, netlist, ports, corner, grid, pin, state, slews, load, title):
+    """A deck that moves 'pin' from a held state at each slew while Q stays."""
+    points = [(slew, load) for slew in slews]
+    path = cell_logic.path(state)
+    first = input_waves(cell_logic, path, pin, *points[0], corner, grid)[0]
+    lines = deck_head(cell_logic.name, netlist, ports, corner, title)
+    lines += [f"v{name.lower()} {name.lower()} 0 pwl({pwl(points)})" for name, points in first.items()]
+    lines += [f"cload {cell_logic.output.lower()} 0 {load:.6g}", ".option noinit", ".control", "set num_threads=1"]
+    for index, (slew, _) in enumerate(points):
+        waves, centre, end = input_waves(cell_logic, path, pin, slew, load, corner, grid)
+        start = centre - ramp(slew, grid) / 2
+        for name, wave in waves.items():
+            lines.append(f"alter @v{name.lower()}[pwl] = [ {pwl(wave)} ]")
+        lines.append(tran_line(slew, load, start, end, grid))
+        lines += [
+            f'echo "point {index} centre {centre:.9g} end {end:.9g}"',
+            f"meas tran qvdd integ i(vvdd) from={start:.6g} to={end:.6g}",
+            f"meas tran qin integ i(v{pin.lower()}) from={start:.6g} to={end:.6g}",
+            f"meas tran vend find v({cell_logic.output.lower()}) at={end:.6g}",
+            "print qvdd qin vend",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(cell_logic, netlist, ports, corner, states, title):
+    """One copy of the cell for each held state, solved in one operating point."""
+    nodes = [port.lower() for port in ports]
+    lines = [f"* {title}", f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp}",
+             f'.include "{Path(netlist).resolve()}"']
+    output = cell_logic.output.lower()
+    for index, (vector, held) in enumerate(states):
+        names = {node: f"{node}_{index}" for node in nodes}
+        lines.append(f"xdut{index} {' '.join(names[node] for node in nodes)} {cell_logic.name}")
+        lines.append(f"vvdd{index} {names['vdd']} 0 {corner.vdd}")
+        lines.append(f"vvss{index} {names['vss']} 0 0")
+        for name, level in zip(cell_logic.inputs, vector):
+            lines.append(f"v{name.lower()}{index} {names[name.lower()]} 0 {level * corner.vdd}")
+        lines.append(f".nodeset v({names[output]})={held * corner.vdd}")
+        lines.append(f".nodeset v(xdut{index}.{cell_logic.state_node.lower()})={(1 - held) * corner.vdd}")
+    lines += [".control", "set num_threads=1", "op"]
+    for index in range(len(states)):
+        lines.append(f"print i(vvdd{index}) v({output}_{index})")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ngspice
+
+VALUE = re.compile(r"^\s*([\w().]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_ngspice(deck, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                             capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"{folder / name}.sp: ngspice ran past {NGSPICE_TIMEOUT} s") from None
+    log = run.stdout + run.stderr
+    (folder / f"{name}.out").write_text(log)
+    errors = [line for line in log.splitlines()
+              if re.search(r"\berror\b|failed|no such vector|could not find|aborted", line, re.I)]
+    if run.returncode != 0 or errors:
+        raise CharacteriseError(f"{folder / name}.sp: ngspice "
+                                + (errors[0].strip() if errors else f"exit {run.returncode}"))
+    return log
+
+
+def parse_points(log, keys, count, where):
+    """Values of each point, in order; a missing or extra value fails."""
+    points, current = [], None
+    for line in log.splitlines():
+        if line.startswith("point "):
+            current = {}
+            points.append(current)
+            continue
+        match = VALUE.match(line)
+        if match and current is not None and match.group(1) in keys:
+            current[match.group(1)] = float(match.group(2))
+    if len(points) != count:
+        raise CharacteriseError(f"{where}: {len(points)} of {count} points printed")
+    for index, values in enumerate(points):
+        missing = [key for key in keys if key not in values]
+        if missing:
+            raise CharacteriseError(f"{where}: point {index} has no {', '.join(missing)}")
+    return points
+
+
+# jobs
+
+@dataclass
+class Job:
+    kind: str
+    cell: str
+    corner: str
+    name: str
+    run: object
+
+    def __call__(self):
+        return self.run()
+
+
+def table_job(cell_logic, netlist, ports, corner, grid, arc, state, folder):
+    points = list(itertools.product(grid["slews"], grid["loads"]))
+    name = f"{arc.pin}_{'rise' if arc.edge else 'fall'}_{''.join(map(str, state[0]))}{state[1]}"
+
+    def run():
+        deck, rising, _ = table_deck(cell_logic, netlist, ports, corner, grid, arc.pin, state, points,
+                                     f"{cell_logic.name} {arc.pin} to {cell_logic.output} {corner.name}")
+        where = f"{cell_logic.name}/{corner.name}/{name}"
+        log = run_ngspice(deck, folder / name, name)
+        values = parse_points(log, ("t50", "t20", "t80", "qvdd", "qin", "vend"), len(points), where)
+        centres = [float(m.group(1)) for m in re.finditer(r"^point \d+ centre (\S+)", log, re.M)]
+        rows = []
+        for (slew, load), centre, value in zip(points, centres, values):
+            settled = value["vend"] / corner.vdd
+            if (settled < 0.99) if rising else (settled > 0.01):
+                raise CharacteriseError(f"{where}: Q ends at {value['vend']:.3f} V at slew {slew:.3g}, load {load:.3g}")
+            slew_out = abs(value["t80"] - value["t20"]) / grid["derate"]
+            supplied = -value["qvdd"] * corner.vdd
+            energy = supplied - (load * corner.vdd ** 2 if rising else 0.0)
+            rows.append({"slew": slew, "load": load, "delay": value["t50"] - centre, "transition": slew_out,
+                         "energy": energy, "charge": abs(value["qin"])})
+        return rows
+
+    return Job("table", cell_logic.name, corner.name, name, run)
+
+
+def quiet_job(cell_logic, netlist, ports, corner, grid, pin, edge, state, folder):
+    name = f"{pin}_{'rise' if edge else 'fall'}_quiet_{''.join(map(str, state[0]))}{state[1]}"
+    load = grid["loads"][0]
+
+    def run():
+        deck = quiet_deck(cell_logic, netlist, ports, corner, grid, pin, state, grid["slews"], load,
+                          f"{cell_logic.name} {pin} quiet {corner.name}")
+        where = f"{cell_logic.name}/{corner.name}/{name}"
+        log = run_ngspice(deck, folder / name, name)
+        values = parse_points(log, ("qvdd", "qin", "vend"), len(grid["slews"]), where)
+        rows = []
+        for slew, value in zip(grid["slews"], values):
+            if abs(value["vend"] / corner.vdd - state[1]) > 0.01:
+                raise CharacteriseError(f"{where}: Q moved to {value['vend']:.3f} V, while it must hold")
+            rows.append({"slew": slew, "energy": -value["qvdd"] * corner.vdd, "charge": abs(value["qin"])})
+        return rows
+
+    return Job("quiet", cell_logic.name, corner.name, name, run)
+
+
+def leakage_job(cell_logic, netlist, ports, corner, folder):
+    states = cell_logic.states()
+
+    def run():
+        deck = leakage_deck(cell_logic, netlist, ports, corner, states, f"{cell_logic.name} leakage {corner.name}")
+        where = f"{cell_logic.name}/{corner.name}/leakage"
+        log = run_ngspice(deck, folder / "leakage", "leakage")
+        found = {}
+        for line in log.splitlines():
+            match = VALUE.match(line)
+            if match:
+                found[match.group(1).lower()] = float(match.group(2))
+        rows = []
+        for index, (vector, held) in enumerate(states):
+            current, level = found.get(f"i(vvdd{index})"), found.get(f"v({cell_logic.output.lower()}_{index})")
+            if current is None or level is None:
+                raise CharacteriseError(f"{where}: no operating point printed for state {index}")
+            if abs(level / corner.vdd - held) > 0.05:
+                raise CharacteriseError(f"{where}: state {cell_logic.when(vector, held)} is lost, Q = {level:.3f} V")
+            rows.append({"when": cell_logic.when(vector, held), "power": -current * corner.vdd})
+        return rows
+
+    return Job("leakage", cell_logic.name, corner.name, "leakage", run)
+
+
+def jobs_for(cell_logic, netlist, corner, grid, folder):
+    ports = subcircuit_ports(netlist, cell_logic.name)
+    missing = [pin for pin in cell_logic.inputs + [cell_logic.output] if pin not in ports]
+    if missing:
+        raise CharacteriseError(f"{netlist}: {cell_logic.name} has no port {', '.join(missing)}")
+    jobs = [table_job(cell_logic, netlist, ports, corner, grid, arc, state, folder)
+            for arc in cell_logic.arcs() for state in arc.states]
+    jobs += [quiet_job(cell_logic, netlist, ports, corner, grid, pin, edge, state, folder)
+             for pin in cell_logic.inputs for edge in (1, 0) for state in cell_logic.quiet(pin, edge)]
+    jobs.append(leakage_job(cell_logic, netlist, ports, corner, folder))
+    return jobs
+
+
+def run_jobs(jobs, workers, say=print):
+    results, started = {}, time.monotonic()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(job): job for job in jobs}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), start=1):
+            job = futures[future]
+            try:
+                results[(job.cell, job.corner, job.name)] = future.result()
+            except CharacteriseError:
+                for other in futures:
+                    other.cancel()
+                raise
+            say(f"characterise: {done}/{len(jobs)} {job.cell} {job.corner} {job.name} "
+                f"({time.monotonic() - started:.0f} s)")
+    return results
+
+
+# reduce measured rows to Liberty figures
+
+def slowest(tables):
+    """Per point, the row of the state with the longest delay; tables are lists of rows in grid order."""
+    if not tables:
+        raise CharacteriseError("no table to choose from")
+    counts = {len(rows) for rows in tables}
+    if len(counts) != 1:
+        raise CharacteriseError("tables of one arc differ in size")
+    return [max(rows, key=lambda row: row["delay"]) for rows in zip(*tables)]
+
+
+def mean(values):
+    values = list(values)
+    if not values:
+        raise CharacteriseError("no value to average")
+    return sum(values) / len(values)
+
+
+def figures(cell_logic, corner, grid, results):
+    """Liberty content of one cell at one corner from the measured rows."""
+    def rows(name):
+        return results[(cell_logic.name, corner.name, name)]
+
+    arcs = []
+    for arc in cell_logic.arcs():
+        edge = "rise" if arc.edge else "fall"
+        tables = [rows(f"{arc.pin}_{edge}_{''.join(map(str, state[0]))}{state[1]}") for state in arc.states]
+        chosen = slowest(tables)
+        energy = [mean(values) for values in zip(*[[row["energy"] for row in table] for table in tables])]
+        arcs.append({"pin": arc.pin, "edge": edge, "sense": arc.sense,
+                     "delay": [row["delay"] for row in chosen],
+                     "transition": [row["transition"] for row in chosen],
+                     "energy": energy,
+                     "charge": [mean(row["charge"] for row in (table[0] for table in tables))]})
+
+    pins = {}
+    for pin in cell_logic.inputs:
+        entry = {}
+        for edge, name in ((1, "rise"), (0, "fall")):
+            quiet = [rows(f"{pin}_{name}_quiet_{''.join(map(str, state[0]))}{state[1]}")
+                     for state in cell_logic.quiet(pin, edge)]
+            # an input rises on a positive arc's rising output and a negative arc's falling one
+            switching = [arc["charge"][0] for arc in arcs if arc["pin"] == pin
+                         and (arc["edge"] == name) == (arc["sense"] == "positive_unate")]
+            charges = [table[0]["charge"] for table in quiet] + switching
+            entry[f"{name}_capacitance"] = mean(charges) / corner.vdd
+            entry[f"{name}_power"] = [mean(values) for values in zip(*[[row["energy"] for row in table]
+                                                                       for table in quiet])] if quiet else None
+        entry["capacitance"] = (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2
+        pins[pin] = entry
+
+    leakage = rows("leakage")
+    return {"arcs": arcs, "pins": pins, "leakage": leakage,
+            "cell_leakage": mean(row["power"] for row in leakage)}
+
+
+def characterise(cells, corners, workers, netlists, build, say=print):
+    tables = logic.load()
+    unknown = [cell for cell in cells if cell not in tables]
+    if unknown:
+        raise CharacteriseError(f"{', '.join(unknown)} not in {logic.TABLE.name}")
+    grids = {corner: kit_grid(CORNERS[corner]) for corner in corners}
+    jobs = []
+    for cell, corner in itertools.product(cells, corners):
+        folder = Path(build) / corner / cell
+        if folder.exists():
+            shutil.rmtree(folder)
+        jobs += jobs_for(tables[cell], Path(netlists) / f"{cell}.spice", CORNERS[corner], grids[corner], folder)
+    say(f"characterise: {len(jobs)} ngspice runs for {len(cells)} cells at {', '.join(corners)} on {workers} workers")
+    results = run_jobs(jobs, workers, say)
+    return {corner: {cell: figures(tables[cell], CORNERS[corner], grids[corner], results) for cell in cells}
+            for corner in corners}, grids
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--build", default=str(ROOT / "build" / "characterise"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "characterise" / "figures.json"))
+    args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be at least 1")
+    corners = args.corner or ["tt", "ss"]
+    try:
+        found, grids = characterise(args.cells, corners, args.workers, args.netlists, args.build)
+    except (CharacteriseError, logic.LogicError) as error:
+        print(f"characterise: FAIL: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps({"grids": grids, "cells": found}, indent=1))
+    print(f"characterise: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,157 @@
+"""State-holding cell logic from cells/logic.toml."""
+
+import collections
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from fickle_ring import ROOT
+
+TABLE = ROOT / "cells" / "logic.toml"
+TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|()]))")
+
+
+class LogicError(ValueError):
+    pass
+
+
+def compile_expression(text, names, where):
+    """Turn a Liberty expression over 'names' into a function of a {name: 0 or 1} dict."""
+    python, position = [], 0
+    while position < len(text.rstrip()):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise LogicError(f"{where}: cannot read {text[position:].strip()!r} in {text!r}")
+        name, symbol = match.groups()
+        if name is not None:
+            if name not in names:
+                raise LogicError(f"{where}: {name} is no input of the cell")
+            python.append(f"levels[{name!r}]")
+        else:
+            python.append({"!": " not ", "&": " and ", "|": " or ", "(": "(", ")": ")"}[symbol])
+        position = match.end()
+    try:
+        code = compile(" ".join(python).strip() or "False", where, "eval")
+    except SyntaxError:
+        raise LogicError(f"{where}: {text!r} is no expression") from None
+    return lambda levels: bool(eval(code, {"__builtins__": {}}, {"levels": levels}))
+
+
+@dataclass(frozen=True)
+class Arc:
+    """Output edge (1 rise, 0 fall) made by one input, with the held states that allow it."""
+
+    pin: str
+    edge: int
+    sense: str
+    states: tuple  # (input vector, held Q) before the edge
+
+
+class Logic:
+    def __init__(self, name, entry):
+        where = f"{name} in {TABLE.name}"
+        for key in ("inputs", "output", "state_node", "rises", "falls"):
+            if key not in entry:
+                raise LogicError(f"{where}: no '{key}'")
+        self.name = name
+        self.inputs = list(entry["inputs"])
+        self.output = entry["output"]
+        self.state_node = entry["state_node"]
+        self.rises = compile_expression(entry["rises"], self.inputs, where)
+        self.falls = compile_expression(entry["falls"], self.inputs, where)
+        self.expressions = {"rises": entry["rises"], "falls": entry["falls"]}
+        for vector in self.vectors():
+            levels = dict(zip(self.inputs, vector))
+            if self.rises(levels) and self.falls(levels):
+                raise LogicError(f"{where}: rises and falls are both true at {levels}")
+
+    def vectors(self):
+        return list(itertools.product((0, 1), repeat=len(self.inputs)))
+
+    def levels(self, vector):
+        return dict(zip(self.inputs, vector))
+
+    def next(self, vector, held):
+        levels = self.levels(vector)
+        return 1 if self.rises(levels) else 0 if self.falls(levels) else held
+
+    def states(self):
+        """Every (vector, Q) that the cell can hold."""
+        found = []
+        for vector in self.vectors():
+            for held in (0, 1):
+                if self.next(vector, held) == held:
+                    found.append((vector, held))
+        return found
+
+    def flip(self, vector, pin):
+        at = self.inputs.index(pin)
+        return vector[:at] + (1 - vector[at],) + vector[at + 1:]
+
+    def arcs(self):
+        found = []
+        for pin, edge in itertools.product(self.inputs, (1, 0)):
+            states = tuple(state for state in self.states()
+                           if state[1] == 1 - edge and self.next(self.flip(state[0], pin), state[1]) == edge)
+            if not states:
+                continue
+            levels = {self.flip(vector, pin)[self.inputs.index(pin)] for vector, _ in states}
+            sense = ("positive_unate" if levels == {edge} else
+                     "negative_unate" if levels == {1 - edge} else "non_unate")
+            found.append(Arc(pin, edge, sense, states))
+        return found
+
+    def quiet(self, pin, edge):
+        """Held states in which 'pin' can make the edge (1 rise) while Q stays."""
+        at = self.inputs.index(pin)
+        return [(vector, held) for vector, held in self.states()
+                if vector[at] == 1 - edge and self.next(self.flip(vector, pin), held) == held]
+
+    def path(self, state):
+        """Shortest run of vectors, one input moving at a time, from a vector that sets Q to 'state'."""
+        starts = [(vector, held) for vector, held in self.states() if self.next(vector, 1 - held) == held]
+        previous = {start: None for start in starts}
+        queue = collections.deque(starts)
+        while queue:
+            current = queue.popleft()
+            if current == state:
+                break
+            for pin in self.inputs:
+                vector = self.flip(current[0], pin)
+                following = (vector, self.next(vector, current[1]))
+                if following not in previous:
+                    previous[following] = current
+                    queue.append(following)
+        if state not in previous:
+            raise LogicError(f"{self.name}: state {state} cannot be reached")
+        steps = []
+        while state is not None:
+            steps.append(state[0])
+            state = previous[state]
+        return steps[::-1]
+
+    def statetable(self):
+        """Rows of a Liberty statetable: input levels, then the node's next value."""
+        rows = []
+        for vector in self.vectors():
+            levels = self.levels(vector)
+            word = "H" if self.rises(levels) else "L" if self.falls(levels) else "N"
+            rows.append(["H" if level else "L" for level in vector] + [word])
+        return rows
+
+    def when(self, vector, held):
+        terms = [("" if level else "!") + pin for pin, level in zip(self.inputs, vector)]
+        return "&".join(terms + [("" if held else "!") + self.output])
+
+
+def load(path=TABLE):
+    path = Path(path)
+    if not path.is_file():
+        raise LogicError(f"{path} not found")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LogicError(f"{path}: {error}") from None
+    return {name: Logic(name, entry) for name, entry in table.items()}

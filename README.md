@@ -6,8 +6,9 @@ generator needs around it. Every cell is a row cell 3.78 um high that abuts sg13
 so you place and route it with OpenROAD beside the kit's own cells.
 
 Each cell has a hand-written schematic (`cells/NAME.spice`) and a Python layout description
-(`cells/NAME.py`) that Magic draws in batch. LEF abstracts are written from the GDS and
-committed in `lef/`.
+(`cells/NAME.py`) that Magic draws in batch. The views are generated and committed: LEF in
+`lef/`, Liberty at tt and ss in `lib/`, Verilog models in `verilog/`, the CDL netlist in
+`cdl/` and short reports in `reports/`.
 
 ## Commands
 
@@ -22,10 +23,11 @@ committed in `lef/`.
 ## Tools
 
 The build needs these tools on PATH, with `PDK_ROOT` pointing at a tree that holds
-ihp-sg13g2: Magic 8.3, netgen, KLayout, ngspice 45, Yosys, OpenROAD and Python 3.11 or
-newer. `FLOW_HOME` must point at the `flow` folder of OpenROAD-flow-scripts, which places
-and routes the block fr_trng. The Python packages (klayout, pytest) are installed into
-`.venv` from PyPI.
+ihp-sg13g2: Magic 8.3, netgen, KLayout, ngspice 45, Yosys, OpenROAD, OpenSTA, Icarus
+Verilog and Python 3.11 or newer. `FLOW_HOME` must point at the `flow` folder of
+OpenROAD-flow-scripts, which places and routes the block fr_trng, and `PYTHON_EXE` at a
+Python with the klayout module, which runs the kit's KLayout LVS deck in the tests. The Python packages (klayout, liberty-parser, sympy,
+pytest) are installed into `.venv` from PyPI.
 
 Sign-off is the command `signoff`, which must be installed on the machine. The project
 configures it in `signoff/fickle_ring.toml`, which includes the locked specification
