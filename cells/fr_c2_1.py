@@ -8,7 +8,7 @@ PINS = {"A": "input", "B": "input", "Q": "output"}
 # transistor widths in um
 NETWORK_N = 0.50
 NETWORK_P = 0.80
-OUTPUT_N = 0.60
+OUTPUT_N = 0.50
 OUTPUT_P = 0.92
 
 

@@ -16,6 +16,6 @@ XPA2 n2 A VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 XPQ n1 Q n2 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 
 * output inverter
-XNO Q X VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XNO Q X VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPO Q X VDD VDD sg13_lv_pmos w=0.92u l=0.13u ng=1
 .ends

@@ -56,7 +56,7 @@ in um.
    * - fr_c2_1
      - none
      - 0.50 / 0.80
-     - 0.60 / 0.92
+     - 0.50 / 0.92
      - 12
    * - fr_strs_1
      - 0.60 / 0.90
@@ -64,10 +64,34 @@ in um.
      - 0.60 / 0.92
      - 14
 
-The output inverter of fr_c2_1 is a first estimate for equal rise and fall at tt, with a
-PMOS 1.53 times as wide as its NMOS. The tt Liberty shows that the estimate is short: at
-64.8 fF the rise slew is 1.28 times the fall slew. The balance bench, which is not built
-yet, will measure the ratio and the output inverter will be sized again. fr_strs_1 has wider networks
+The output inverter of fr_c2_1 is sized for equal rise and fall times at tt, as in the
+reference paper. The first estimate, 0.60 / 0.92, gave a rise time 1.14, 1.24 and 1.27
+times the fall time at 5, 20 and 50 fF (``signoff sim`` of the balance bench on the
+extracted cell, tt), because the PMOS of the present geometry cannot be
+wider than 0.92 um. The NMOS was narrowed to 0.50 um instead, which balances the output
+without a wider cell. The ratios come from the balance bench of ``signoff run`` on
+2026-12-22 (see :doc:`benches`).
+
+.. list-table:: Rise over fall time of Q, 20 to 80 percent
+   :header-rows: 1
+
+   * - Corner
+     - 5 fF
+     - 20 fF
+     - 50 fF
+   * - tt
+     - 0.981
+     - 1.035
+     - 1.053
+   * - ss
+     - 0.928
+     - 0.963
+     - 0.976
+
+The balance costs no area. It costs fall delay: at 96.6 ps input slew and 23.4 fF the A to
+Q fall delay grew from 167.7 ps to 183.7 ps, and at the middle grid point from 328.8 ps to
+368.2 ps, while the rise delay stayed within 2 ps (tt Liberty before and after the
+re-size). fr_strs_1 has wider networks
 because the ring's period is set at ss by the slowest pair of neighbouring stages, and its
 sizes will be set by the ring sizing study.
 
@@ -115,28 +139,28 @@ feedback inputs.
      - fr_c2_1
      - kit gates
    * - A to Q delay, rise / fall (ps)
-     - 361.7 / 328.8
+     - 359.5 / 368.2
      - 352.4 / 575.5
    * - B to Q delay, rise / fall (ps)
-     - 364.3 / 330.6
+     - 362.1 / 370.2
      - 354.0 / 577.0
    * - Q slew, rise / fall (ps)
-     - 338.2 / 265.2
+     - 337.6 / 319.5
      - 298.6 / 583.2
    * - input capacitance, A / B (fF)
      - 3.60 / 3.83
      - 5.77 / 5.86
    * - internal energy of a Q edge from A, rise / fall (fJ)
-     - 5.75 / 13.03
+     - 5.58 / 12.79
      - 4.72 / 7.54
    * - leakage, mean over the six held states (pW)
-     - 133.0
+     - 129.4
      - 406.1
    * - area (um2) and sites
      - 16.33, 9
      - 30.84, 17
 
-The kit form is 3 percent faster on the rising edge and 1.75 times slower on the falling
+The kit form is 2 percent faster on the rising edge and 1.56 times slower on the falling
 one,
 because its NAND3 pulls Q down through three series NMOS. fr_c2_1 takes about half the
 area, capacitance and leakage. The kit's energy counts only the two gates on the path and

@@ -103,7 +103,9 @@ Findings
      - serious
      - The hold bench holds each level for 20 us and prints the droop of Q, and the
        cut-feedback fault must fail it at ss.
-     - planned with the hold bench
+     - hold bench and the cut_feedback fault of ``signoff run`` (2026-12-22): the good
+       cells droop by 0.34 mV at both corners, the cut copy by 0.51 mV at tt and 1080 mV
+       at ss, so the fault is caught at ss only (:doc:`benches`)
    * - S1
      - Icarus Verilog parses ``$setup`` and ``$hold`` but does not run them. A register
        whose data arrives 10 ps before its edge, inside a 40 ps setup window, still
@@ -156,3 +158,16 @@ Found while drawing
      - minor
      - None in the design. The row is a stretch row and gates nothing, and the area of
        record is the boundary area that the lvs check reports.
+   * - D3
+     - The first output inverter of fr_c2_1 (0.60 / 0.92) gave a rise time up to 1.27
+       times the fall time at tt, and the PMOS cannot grow past 0.92 um in nine sites.
+     - serious
+     - The NMOS was narrowed to 0.50 um, which costs 16 ps of fall delay at 23.4 fF and
+       no area (:doc:`cells`).
+   * - D4
+     - The cut-feedback fault cannot tie the feedback gates to the rails, because the
+       nine-site layout has no room for the straps.
+     - minor
+     - The fault removes the feedback pair from both views instead. Only the off-state
+       leakage of the pair between the two midpoints is lost, and the inner node still
+       floats while the inputs disagree.

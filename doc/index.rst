@@ -44,5 +44,6 @@ Contents
    template
    cells
    views
+   benches
    block
    design_review

@@ -1,0 +1,51 @@
+* Hold state of every C-element, droop of Q over 20 us
+* Each cell is brought to a level, then given disagreeing inputs at 4 ns, the last input
+* edge. The drift of Q is measured from 5 ns to the end, in mV, up and down.
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* high: both inputs rise at 1 ns, one falls at 4 ns
+vboth_up both_up 0 pwl(0 0 1n 0 1.05n {vdd})
+vone_down one_down 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)
+* low: both inputs fall at 1 ns, one rises at 4 ns
+vboth_down both_down 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vone_up one_up 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 4n 0 4.05n {vdd})
+* inverses for the R inputs of the ring stages
+vboth_up_b both_up_b 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vboth_down_b both_down_b 0 pwl(0 0 1n 0 1.05n {vdd})
+
+* fr_c2_1, Q = C(A, B)
+xc2_high one_down both_up q_c2_high vdd vss fr_c2_1
+xc2_low one_up both_down q_c2_low vdd vss fr_c2_1
+
+* fr_strs_1, Q = C(F, not R)
+xstrs_high one_down both_up_b q_strs_high vdd vss fr_strs_1
+xstrs_low one_up both_down_b q_strs_low vdd vss fr_strs_1
+
+.tran 1n 20.005u 0 50n
+
+.meas tran start_c2_high find v(q_c2_high) at=5n
+.meas tran least_c2_high min v(q_c2_high) from=5n to=20.005u
+.meas tran most_c2_high max v(q_c2_high) from=5n to=20.005u
+.meas tran up_c2_high param='1000 * (most_c2_high - start_c2_high)'
+.meas tran down_c2_high param='1000 * (start_c2_high - least_c2_high)'
+
+.meas tran start_c2_low find v(q_c2_low) at=5n
+.meas tran least_c2_low min v(q_c2_low) from=5n to=20.005u
+.meas tran most_c2_low max v(q_c2_low) from=5n to=20.005u
+.meas tran up_c2_low param='1000 * (most_c2_low - start_c2_low)'
+.meas tran down_c2_low param='1000 * (start_c2_low - least_c2_low)'
+
+.meas tran start_strs_high find v(q_strs_high) at=5n
+.meas tran least_strs_high min v(q_strs_high) from=5n to=20.005u
+.meas tran most_strs_high max v(q_strs_high) from=5n to=20.005u
+.meas tran up_strs_high param='1000 * (most_strs_high - start_strs_high)'
+.meas tran down_strs_high param='1000 * (start_strs_high - least_strs_high)'
+
+.meas tran start_strs_low find v(q_strs_low) at=5n
+.meas tran least_strs_low min v(q_strs_low) from=5n to=20.005u
+.meas tran most_strs_low max v(q_strs_low) from=5n to=20.005u
+.meas tran up_strs_low param='1000 * (most_strs_low - start_strs_low)'
+.meas tran down_strs_low param='1000 * (start_strs_low - least_strs_low)'
+.end
