@@ -167,66 +167,41 @@ def deck_head(cell, netlist, ports, corner, title):
     ]
 
 
-# one table
+# one sweep
 
-def table_deck(cell_logic, netlist, ports, corner, grid, pin, state, points, title):
-    """A deck that runs every (slew, load) point of one edge from one held state."""
+def sweep_deck(cell_logic, netlist, ports, corner, grid, pin, state, points, title, timed):
+    """A deck that moves 'pin' from a held state at every (slew, load) point.
+
+    With 'timed', Q must switch and its crossings are measured too. Returns the deck and
+    whether Q rises.
+    """
     path = cell_logic.path(state)
     output = cell_logic.output.lower()
-    first = input_waves(cell_logic, path, pin, *points[0], corner, grid)[0]
-    lines = deck_head(cell_logic.name, netlist, ports, corner, title)
-    lines += [f"v{name.lower()} {name.lower()} 0 pwl({pwl(points)})" for name, points in first.items()]
-    lines += [f"cload {output} 0 {points[0][1]:.6g}", ".option noinit", ".control", "set num_threads=1"]
     rising = cell_logic.next(cell_logic.flip(path[-1], pin), state[1]) == 1
-    moving = cell_logic.flip(path[-1], pin)[cell_logic.inputs.index(pin)] == 1
     sense = "rise" if rising else "fall"
     levels = {key: grid[key] * corner.vdd for key in ("output", "lower", "upper")}
+    first = input_waves(cell_logic, path, pin, *points[0], corner, grid)[0]
+    lines = deck_head(cell_logic.name, netlist, ports, corner, title)
+    lines += [f"v{name.lower()} {name.lower()} 0 pwl({pwl(wave)})" for name, wave in first.items()]
+    lines += [f"cload {output} 0 {points[0][1]:.6g}", ".option noinit", ".control", "set num_threads=1"]
     for index, (slew, load) in enumerate(points):
         waves, centre, end = input_waves(cell_logic, path, pin, slew, load, corner, grid)
         start = centre - ramp(slew, grid) / 2
-        for name, wave in waves.items():
-            lines.append(f"alter @v{name.lower()}[pwl] = [ {pwl(wave)} ]")
-        lines.append(f"alter cload = {load:.6g}")
-        lines.append(tran_line(slew, load, start, end, grid))
+        lines += [f"alter @v{name.lower()}[pwl] = [ {pwl(wave)} ]" for name, wave in waves.items()]
+        lines += [f"alter cload = {load:.6g}", tran_line(slew, load, start, end, grid),
+                  f'echo "point {index} centre {centre:.9g} end {end:.9g}"']
+        if timed:
+            lines += [f"meas tran t{key} when v({output})={levels[name]:.6g} {sense}=1 td={start:.6g}"
+                      for key, name in (("50", "output"), ("20", "lower"), ("80", "upper"))]
         lines += [
-            f'echo "point {index} centre {centre:.9g} end {end:.9g}"',
-            f"meas tran t50 when v({output})={levels['output']:.6g} {sense}=1 td={start:.6g}",
-            f"meas tran t20 when v({output})={levels['lower']:.6g} {sense}=1 td={start:.6g}",
-            f"meas tran t80 when v({output})={levels['upper']:.6g} {sense}=1 td={start:.6g}",
             f"meas tran qvdd integ i(vvdd) from={start:.6g} to={end:.6g}",
             f"meas tran qin integ i(v{pin.lower()}) from={start:.6g} to={end:.6g}",
             f"meas tran vend find v({output}) at={end:.6g}",
-            "print t50 t20 t80 qvdd qin vend",
+            "print " + ("t50 t20 t80 " if timed else "") + "qvdd qin vend",
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", rising, moving
-
-
-def quiet_deck(cell_logic, netlist, ports, corner, grid, pin, state, slews, load, title):
-    """A deck that moves 'pin' from a held state at each slew while Q stays."""
-    points = [(slew, load) for slew in slews]
-    path = cell_logic.path(state)
-    first = input_waves(cell_logic, path, pin, *points[0], corner, grid)[0]
-    lines = deck_head(cell_logic.name, netlist, ports, corner, title)
-    lines += [f"v{name.lower()} {name.lower()} 0 pwl({pwl(points)})" for name, points in first.items()]
-    lines += [f"cload {cell_logic.output.lower()} 0 {load:.6g}", ".option noinit", ".control", "set num_threads=1"]
-    for index, (slew, _) in enumerate(points):
-        waves, centre, end = input_waves(cell_logic, path, pin, slew, load, corner, grid)
-        start = centre - ramp(slew, grid) / 2
-        for name, wave in waves.items():
-            lines.append(f"alter @v{name.lower()}[pwl] = [ {pwl(wave)} ]")
-        lines.append(tran_line(slew, load, start, end, grid))
-        lines += [
-            f'echo "point {index} centre {centre:.9g} end {end:.9g}"',
-            f"meas tran qvdd integ i(vvdd) from={start:.6g} to={end:.6g}",
-            f"meas tran qin integ i(v{pin.lower()}) from={start:.6g} to={end:.6g}",
-            f"meas tran vend find v({cell_logic.output.lower()}) at={end:.6g}",
-            "print qvdd qin vend",
-            "destroy all",
-        ]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", rising
 
 
 def leakage_deck(cell_logic, netlist, ports, corner, states, title):
@@ -318,8 +293,8 @@ def table_job(cell_logic, netlist, ports, corner, grid, arc, state, folder):
     name = f"{arc.pin}_{'rise' if arc.edge else 'fall'}_{''.join(map(str, state[0]))}{state[1]}"
 
     def run():
-        deck, rising, _ = table_deck(cell_logic, netlist, ports, corner, grid, arc.pin, state, points,
-                                     f"{cell_logic.name} {arc.pin} to {cell_logic.output} {corner.name}")
+        deck, rising = sweep_deck(cell_logic, netlist, ports, corner, grid, arc.pin, state, points,
+                                  f"{cell_logic.name} {arc.pin} to {cell_logic.output} {corner.name}", True)
         where = f"{cell_logic.name}/{corner.name}/{name}"
         log = run_ngspice(deck, folder / name, name)
         values = parse_points(log, ("t50", "t20", "t80", "qvdd", "qin", "vend"), len(points), where)
@@ -344,8 +319,9 @@ def quiet_job(cell_logic, netlist, ports, corner, grid, pin, edge, state, folder
     load = grid["loads"][0]
 
     def run():
-        deck = quiet_deck(cell_logic, netlist, ports, corner, grid, pin, state, grid["slews"], load,
-                          f"{cell_logic.name} {pin} quiet {corner.name}")
+        deck, _ = sweep_deck(cell_logic, netlist, ports, corner, grid, pin, state,
+                             [(slew, load) for slew in grid["slews"]],
+                             f"{cell_logic.name} {pin} quiet {corner.name}", False)
         where = f"{cell_logic.name}/{corner.name}/{name}"
         log = run_ngspice(deck, folder / name, name)
         values = parse_points(log, ("qvdd", "qin", "vend"), len(grid["slews"]), where)
