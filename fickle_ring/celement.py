@@ -54,16 +54,21 @@ def width(wn, wp, wn_out, wp_out):
     return r(2 * CUT_IN_ACTIV + CUT + 5 * PITCH + ACTIV_SPACE + 0.95)
 
 
-def draw(cell, x0, wn, wp, wn_out, wp_out):
-    """Draw the core with its network Activ starting at x0; returns the places that pins use."""
+def draw(cell, x0, wn, wp, wn_out, wp_out, reset=False, output=True):
+    """Draw the core with its network Activ starting at x0; returns the places that pins use.
+
+    With reset, the network's VSS contact is left off the rail as the inner node s and
+    gets a Metal2 landing. Without output, the output inverter and the Q line are left to
+    the caller, and wn_out and wp_out are not used.
+    """
     if not (0.35 <= wn <= r(N_TOP_MAX - N_BOTTOM)):
         raise ValueError(f"{cell.name}: network NMOS width {wn} outside 0.35 to {r(N_TOP_MAX - N_BOTTOM)}")
     if not (0.5 <= wp <= r(P_TOP_MAX - P_BOTTOM)):
         raise ValueError(f"{cell.name}: network PMOS width {wp} outside 0.5 to {r(P_TOP_MAX - P_BOTTOM)}")
-    if not (0.3 <= wn_out <= r(OUT_N_TOP_MAX - OUT_N_BOTTOM)):
+    if output and not (0.3 <= wn_out <= r(OUT_N_TOP_MAX - OUT_N_BOTTOM)):
         raise ValueError(f"{cell.name}: output NMOS width {wn_out} outside 0.3 to "
                          f"{r(OUT_N_TOP_MAX - OUT_N_BOTTOM)}")
-    if not (0.4 <= wp_out <= r(OUT_P_TOP - OUT_P_BOTTOM_MIN)):
+    if output and not (0.4 <= wp_out <= r(OUT_P_TOP - OUT_P_BOTTOM_MIN)):
         raise ValueError(f"{cell.name}: output PMOS width {wp_out} outside 0.4 to "
                          f"{r(OUT_P_TOP - OUT_P_BOTTOM_MIN)}")
 
@@ -101,10 +106,13 @@ def draw(cell, x0, wn, wp, wn_out, wp_out):
         (LANE_CONTACT_BOTTOM, n_lane_cut_top, None, N_LANE[1]),
         (low_bottom, r(LOW_CONTACT_TOP - ENDCAP), LOW_LANE[0], None),
     ]
+    if reset:
+        nmos[1] = (low_bottom, r(LOW_CONTACT_TOP - ENDCAP), None, None)
     for x, (bottom, top, metal_bottom, metal_top) in zip(cuts, nmos):
         paint("ndc", x, bottom, r(x + CUT), top)
         paint("metal1", x, r(bottom - ENDCAP) if metal_bottom is None else metal_bottom,
               r(x + CUT), r(top + ENDCAP) if metal_top is None else metal_top)
+    s_landing = landing(cell, cuts[1], N_JUMPER) if reset else None
 
     # PMOS contacts: n1 VDD n2 n1 X n2
     p_cut_bottom = r(P_BOTTOM + CUT_IN_ACTIV)
@@ -137,6 +145,9 @@ def draw(cell, x0, wn, wp, wn_out, wp_out):
         pads[name] = (r(centre - 0.165), MID_PAD[0], r(centre + 0.165), MID_PAD[1])
     for name in ("B", "A"):
         paint("metal1", *pads[name])
+    if not output:
+        paint("metal1", *pads["Q"])
+        return {"pads": pads, "right": right, "gates": gates, "cuts": cuts, "s": s_landing}
 
     # output inverter, its gate X contacted below and above the Q line
     left = r(right + ACTIV_SPACE)
@@ -173,7 +184,8 @@ def draw(cell, x0, wn, wp, wn_out, wp_out):
     paint("metal1", *pads["Q"])
     paint("metal1", pads["Q"][0], MID_LINE[0], r(drain + CUT), MID_LINE[1])
 
-    return {"pads": pads, "q_column": q_column, "right": out_right, "gates": gates, "cuts": cuts}
+    return {"pads": pads, "q_column": q_column, "right": out_right, "gates": gates, "cuts": cuts,
+            "s": s_landing}
 
 
 # input inverter of the ring stages, R to its inverse
@@ -221,3 +233,214 @@ def input_inverter(cell, x0, wn, wp):
     column = (drain, r(n_cut[0] - ENDCAP), r(drain + CUT), r(p_cut[1] + ENDCAP))
     paint("metal1", *column)
     return {"pad": pad, "column": column, "right": right}
+
+
+# Metal2 jumpers
+# The network strips leave no free Metal1 track across the core, so the nets of the
+# reset and set devices that must cross it (s, t, X and Q) run on short Metal2 jumpers.
+# Each band is the 0.20 um via1 area that Magic turns into one 0.19 um cut.
+N_JUMPER = (0.76, 0.96)
+P_JUMPER = (2.51, 2.71)
+VIA = 0.20
+VIA_METAL1_SIDE = 0.05
+VIA_METAL1_END = 0.06
+VIA_METAL2_END = 0.05
+
+
+def landing(cell, x, band):
+    """Put a via1 with its Metal1 landing on the contact column whose cut starts at x."""
+    centre = r(x + CUT / 2)
+    half = VIA / 2
+    cell.paint("metal1", r(centre - half - VIA_METAL1_SIDE), r(band[0] - VIA_METAL1_END),
+               r(centre + half + VIA_METAL1_SIDE), r(band[1] + VIA_METAL1_END))
+    cell.paint("via1", r(centre - half), band[0], r(centre + half), band[1])
+    return centre
+
+
+def jumper(cell, centres, band):
+    """Join the via1 landings at the given centres with one Metal2 wire."""
+    if len(centres) < 2:
+        raise ValueError(f"{cell.name}: a jumper needs two landings, got {len(centres)}")
+    reach = VIA / 2 + VIA_METAL2_END
+    cell.paint("metal2", r(min(centres) - reach), r(band[0] - 0.005),
+               r(max(centres) + reach), r(band[1] + 0.005))
+
+
+# control stage: the series NMOS fingers and the parallel PMOS of a reset or set,
+# optionally glued to the R inverter of a ring stage
+CONTROL_N_BOTTOM = 0.48
+CONTROL_N_TOP_MAX = 1.44
+CONTROL_CONTACT_TOP = 1.30
+CONTROL_P_TOP = 3.30
+BOTTOM_STRAP = (0.22, 0.35)
+OUT_STRAP = (3.43, 3.56)
+
+
+def control_stage(cell, x0, wn, wp, fingers=1, inverter=None):
+    """Draw the control devices with Activ from x0.
+
+    NMOS: VSS, gate C, inner node, and with two fingers gate C and VSS again. PMOS: the
+    parallel node, gate C, VDD over the first finger. With inverter (wn, wp) the R
+    inverter shares the last VSS contact. Returns the C pad, the landings of the inner and
+    the parallel node, and for the inverter its pad, its output column and the right edge.
+    """
+    if fingers not in (1, 2):
+        raise ValueError(f"{cell.name}: control stage with {fingers} fingers, not 1 or 2")
+    if not (0.3 <= wn <= r(CONTROL_N_TOP_MAX - CONTROL_N_BOTTOM)):
+        raise ValueError(f"{cell.name}: series NMOS finger width {wn} outside 0.3 to "
+                         f"{r(CONTROL_N_TOP_MAX - CONTROL_N_BOTTOM)}")
+    if not (0.3 <= wp <= 0.6):
+        raise ValueError(f"{cell.name}: parallel PMOS width {wp} outside 0.3 to 0.6")
+    if inverter is not None:
+        wn_in, wp_in = inverter
+        if fingers != 2:
+            raise ValueError(f"{cell.name}: the R inverter needs a control stage of two fingers")
+        if not (0.3 <= wn_in <= wn):
+            raise ValueError(f"{cell.name}: R inverter NMOS width {wn_in} outside 0.3 to {wn}")
+        if not (0.4 <= wp_in <= 1.0):
+            raise ValueError(f"{cell.name}: R inverter PMOS width {wp_in} outside 0.4 to 1.0")
+
+    paint = cell.paint
+    rail = cell.template["rail"]["width"] / 2
+    height = cell.height
+    columns = fingers + 1 + (1 if inverter else 0)
+    cuts = [r(x0 + CUT_IN_ACTIV + k * PITCH) for k in range(columns)]
+    gates = [r(x + CUT + CUT_TO_GATE) for x in cuts[:-1]]
+    right = r(cuts[-1] + CUT + CUT_IN_ACTIV)
+    n_top = r(CONTROL_N_BOTTOM + wn)
+    n_cut = (r(CONTROL_N_BOTTOM + CUT_IN_ACTIV), min(r(n_top - CUT_IN_ACTIV), CONTROL_CONTACT_TOP))
+    p_bottom = r(CONTROL_P_TOP - wp)
+    p_cut = (r(p_bottom + CUT_IN_ACTIV), r(CONTROL_P_TOP - CUT_IN_ACTIV))
+
+    # NMOS Activ, stepped down to the R inverter width after the last finger
+    series_right = r(gates[fingers - 1] + GATE + 0.23) if inverter else right
+    paint("ndiff", x0, CONTROL_N_BOTTOM, series_right, n_top)
+    if inverter:
+        in_top = r(CONTROL_N_BOTTOM + wn_in)
+        paint("ndiff", x0, CONTROL_N_BOTTOM, right, in_top)
+
+    # PMOS Activ of the parallel device over the first finger
+    paint("pdiff", x0, p_bottom, r(cuts[1] + CUT + CUT_IN_ACTIV), CONTROL_P_TOP)
+
+    # gates C, joined below the NMOS when there are two
+    p_gate_top = r(CONTROL_P_TOP + 0.18)
+    paint("poly", gates[0], BOTTOM_STRAP[0] if fingers == 2 else r(CONTROL_N_BOTTOM - 0.18),
+          r(gates[0] + GATE), p_gate_top)
+    if fingers == 2:
+        paint("poly", gates[1], BOTTOM_STRAP[0], r(gates[1] + GATE), r(n_top + 0.18))
+        paint("poly", gates[0], BOTTOM_STRAP[0], r(gates[1] + GATE), BOTTOM_STRAP[1])
+
+    # C contact in the middle row on the first gate
+    centre = r(gates[0] + GATE / 2)
+    paint("poly", r(centre - 0.15), MID_POLY[0], r(centre + 0.15), MID_POLY[1])
+    paint("pc", r(centre - CUT / 2), MID_CUT[0], r(centre + CUT / 2), MID_CUT[1])
+    pad = (r(centre - 0.165), MID_PAD[0], r(centre + 0.165), MID_PAD[1])
+    paint("metal1", *pad)
+
+    # NMOS contacts: VSS to the rail, the inner node to its landing
+    for k in range(fingers + 1):
+        top = n_cut[1]
+        if inverter and k == fingers:
+            top = min(top, r(in_top - CUT_IN_ACTIV))
+        paint("ndc", cuts[k], n_cut[0], r(cuts[k] + CUT), top)
+        bottom = -rail if k % 2 == 0 else r(n_cut[0] - ENDCAP)
+        paint("metal1", cuts[k], bottom, r(cuts[k] + CUT), r(top + ENDCAP))
+    inner = landing(cell, cuts[1], N_JUMPER)
+
+    # PMOS contacts: the parallel node to its landing, VDD to the rail
+    paint("pdc", cuts[0], p_cut[0], r(cuts[0] + CUT), p_cut[1])
+    paint("metal1", cuts[0], P_JUMPER[0], r(cuts[0] + CUT), r(p_cut[1] + ENDCAP))
+    parallel = landing(cell, cuts[0], P_JUMPER)
+    paint("pdc", cuts[1], p_cut[0], r(cuts[1] + CUT), p_cut[1])
+    paint("metal1", cuts[1], r(p_cut[0] - ENDCAP), r(cuts[1] + CUT), height + rail)
+
+    result = {"pad": pad, "inner": inner, "parallel": parallel, "right": right}
+    if not inverter:
+        return result
+
+    # R inverter on the last two columns, its gate contact left of the gate
+    source, drain, gate = cuts[fingers], cuts[fingers + 1], gates[fingers]
+    in_p_bottom = r(CONTROL_P_TOP - wp_in)
+    paint("pdiff", r(source - CUT_IN_ACTIV), in_p_bottom, right, CONTROL_P_TOP)
+    paint("poly", gate, r(CONTROL_N_BOTTOM - 0.18), r(gate + GATE), p_gate_top)
+    cut_right = r(gate + GATE / 2 - 0.02)
+    paint("poly", r(cut_right - CUT - 0.07), MID_POLY[0], r(gate + GATE), MID_POLY[1])
+    paint("pc", r(cut_right - CUT), MID_CUT[0], cut_right, MID_CUT[1])
+    in_pad = (r(cut_right - 0.30), MID_PAD[0], cut_right, MID_PAD[1])
+    paint("metal1", *in_pad)
+
+    in_n_cut = (n_cut[0], r(in_top - CUT_IN_ACTIV))
+    in_p_cut = (r(in_p_bottom + CUT_IN_ACTIV), p_cut[1])
+    paint("pdc", source, in_p_cut[0], r(source + CUT), in_p_cut[1])
+    paint("metal1", source, r(in_p_cut[0] - ENDCAP), r(source + CUT), height + rail)
+    paint("ndc", drain, *in_n_cut[:1], r(drain + CUT), in_n_cut[1])
+    paint("pdc", drain, in_p_cut[0], r(drain + CUT), in_p_cut[1])
+    column = (drain, r(in_n_cut[0] - ENDCAP), r(drain + CUT), r(in_p_cut[1] + ENDCAP))
+    paint("metal1", *column)
+    result.update({"in_pad": in_pad, "column": column})
+    return result
+
+
+def output_stage(cell, core, wn, wp, rail_source=True):
+    """Draw a two-finger output inverter after the network of core, with its X and Q wiring.
+
+    The NMOS sources go to VSS, or with rail_source False get Metal2 landings for the
+    series device of a set. Widths are per finger.
+    """
+    if not (0.3 <= wn <= r(OUT_N_TOP_MAX - OUT_N_BOTTOM)):
+        raise ValueError(f"{cell.name}: output NMOS finger width {wn} outside 0.3 to "
+                         f"{r(OUT_N_TOP_MAX - OUT_N_BOTTOM)}")
+    if not (0.4 <= wp <= r(OUT_P_TOP - OUT_P_BOTTOM_MIN)):
+        raise ValueError(f"{cell.name}: output PMOS finger width {wp} outside 0.4 to "
+                         f"{r(OUT_P_TOP - OUT_P_BOTTOM_MIN)}")
+    paint = cell.paint
+    rail = cell.template["rail"]["width"] / 2
+    height = cell.height
+    left = r(core["right"] + ACTIV_SPACE)
+    first = r(left + CUT_IN_ACTIV)
+    gate = r(first + CUT + CUT_TO_GATE)
+    # X contacts left of the first gate let the Q column come close to it
+    cut_right = r(gate + GATE / 2 - 0.02)
+    drain = r(cut_right + ENDCAP + 0.18)
+    second_gate = r(drain + CUT + CUT_TO_GATE)
+    second = r(second_gate + GATE + CUT_TO_GATE)
+    right = r(second + CUT + CUT_IN_ACTIV)
+    n_top = r(OUT_N_BOTTOM + wn)
+    p_bottom = r(OUT_P_TOP - wp)
+    paint("ndiff", left, OUT_N_BOTTOM, right, n_top)
+    paint("pdiff", left, p_bottom, right, OUT_P_TOP)
+
+    # X gates, joined above the PMOS
+    for x in (gate, second_gate):
+        paint("poly", x, r(OUT_N_BOTTOM - 0.18), r(x + GATE), OUT_STRAP[1])
+    paint("poly", gate, OUT_STRAP[0], r(second_gate + GATE), OUT_STRAP[1])
+
+    # X lanes from the network to contacts below and above the Q line
+    x4 = core["cuts"][4]
+    for pad, lane in ((X_PAD_LOW, N_LANE), (X_PAD_HIGH, P_LANE)):
+        paint("poly", r(cut_right - CUT - 0.07), pad[0], r(gate + GATE), pad[1])
+        paint("pc", r(cut_right - CUT), lane[0], cut_right, lane[1])
+        paint("metal1", x4, lane[0], r(cut_right + ENDCAP), lane[1])
+
+    # sources
+    n_cut = (r(OUT_N_BOTTOM + CUT_IN_ACTIV), r(n_top - CUT_IN_ACTIV))
+    p_cut = (r(p_bottom + CUT_IN_ACTIV), r(OUT_P_TOP - CUT_IN_ACTIV))
+    sources = []
+    for x in (first, second):
+        paint("ndc", x, n_cut[0], r(x + CUT), n_cut[1])
+        if rail_source:
+            paint("metal1", x, -rail, r(x + CUT), r(n_cut[1] + ENDCAP))
+        else:
+            paint("metal1", x, r(n_cut[0] - ENDCAP), r(x + CUT), r(n_cut[1] + ENDCAP))
+            sources.append(landing(cell, x, N_JUMPER))
+        paint("pdc", x, p_cut[0], r(x + CUT), p_cut[1])
+        paint("metal1", x, r(p_cut[0] - ENDCAP), r(x + CUT), height + rail)
+
+    # Q column and the Q line to the Q gate contact
+    paint("ndc", drain, n_cut[0], r(drain + CUT), n_cut[1])
+    paint("pdc", drain, p_cut[0], r(drain + CUT), p_cut[1])
+    q_column = (drain, r(n_cut[0] - ENDCAP), r(drain + CUT), r(p_cut[1] + ENDCAP))
+    paint("metal1", *q_column)
+    q_pad = core["pads"]["Q"]
+    paint("metal1", q_pad[0], MID_LINE[0], r(drain + CUT), MID_LINE[1])
+    return {"q_column": q_column, "sources": sources, "right": right}

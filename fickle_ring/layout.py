@@ -12,6 +12,7 @@ LAYERS = {
     "ndc", "pdc", "psc", "nsc",
     "poly", "pc",
     "metal1",
+    "via1", "metal2",
 }
 
 

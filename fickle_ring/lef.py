@@ -12,6 +12,7 @@ from fickle_ring.gds import read_cell
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
 METAL1_PIN = (8, 2)
+METAL2 = (10, 0)
 BOUNDARY = (189, 4)
 
 USES = {"signal": "SIGNAL", "power": "POWER", "ground": "GROUND"}
@@ -116,11 +117,16 @@ def abstract(gds, name, pins, site):
         lines += [f"        RECT {um(a)} {um(b)} {um(c)} {um(d)} ;"
                   for a, b, c, d in rectangles(pin_metal[pin], dbu)]
         lines += ["    END", f"  END {pin}"]
-    obstruction = metal - used
-    if not obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {um(a)} {um(b)} {um(c)} {um(d)} ;"
-                  for a, b, c, d in rectangles(obstruction, dbu)]
+    # Metal2 carries only inner jumpers, so all of it is obstruction
+    obstructions = [("Metal1", metal - used), ("Metal2", layer(METAL2).merged())]
+    if not all(region.is_empty() for _, region in obstructions):
+        lines.append("  OBS")
+        for layer_name, region in obstructions:
+            if region.is_empty():
+                continue
+            lines.append(f"    LAYER {layer_name} ;")
+            lines += [f"      RECT {um(a)} {um(b)} {um(c)} {um(d)} ;"
+                      for a, b, c, d in rectangles(region, dbu)]
         lines.append("  END")
     lines.append(f"END {name}")
     return "\n".join(lines) + "\n"

@@ -70,3 +70,34 @@ def test_cell_draws_with_boundary_and_bands(tmp_path, template):
     psd = db.Region(top.begin_shapes_rec(layout.find_layer(14, 0))).merged()
     band = db.Region(db.DBox(-0.07, 1.76, 4.39, 3.6).to_itype(layout.dbu))
     assert (band - psd).is_empty()
+
+
+@pytest.mark.parametrize("fingers, wn, wp, inverter, message", [
+    (3, 0.96, 0.3, None, "3 fingers"),
+    (1, 0.965, 0.3, None, "series NMOS finger width"),
+    (1, 0.96, 0.25, None, "parallel PMOS width"),
+    (1, 0.96, 0.3, (0.6, 0.9), "needs a control stage of two fingers"),
+    (2, 0.5, 0.3, (0.6, 0.9), "R inverter NMOS width"),
+    (2, 0.96, 0.3, (0.6, 1.05), "R inverter PMOS width"),
+])
+def test_control_stage_outside_its_bounds_fails(template, fingers, wn, wp, inverter, message):
+    cell = Cell("probe", template, 14)
+    with pytest.raises(ValueError, match=message):
+        celement.control_stage(cell, 0.12, wn, wp, fingers=fingers, inverter=inverter)
+
+
+@pytest.mark.parametrize("wn, wp, message", [
+    (0.605, 0.6, "output NMOS finger width"),
+    (0.4, 0.925, "output PMOS finger width"),
+])
+def test_output_stage_outside_its_bounds_fails(template, wn, wp, message):
+    cell = Cell("probe", template, 14)
+    core = celement.draw(cell, 1.14, 0.73, 1.01, 0, 0, output=False)
+    with pytest.raises(ValueError, match=message):
+        celement.output_stage(cell, core, wn, wp)
+
+
+def test_jumper_with_one_landing_fails(template):
+    cell = Cell("probe", template, 2)
+    with pytest.raises(ValueError, match="needs two landings"):
+        celement.jumper(cell, [0.5], celement.N_JUMPER)
