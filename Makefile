@@ -1,6 +1,6 @@
 # fickle-ring build
 
-CELLS := fr_c2_1 fr_strs_1
+CELLS := fr_c2_1 fr_strs_1 fr_c2r_1 fr_strsr_1 fr_strss_1
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fickle_ring.toml

@@ -47,13 +47,29 @@ module fr_trng (ring_tap, in_req, in_ack, out_req, out_ack);
   fr_c2_1 pipe_3 (.A(stage[2]), .B(ack_b[3]), .Q(out_req));
 
   // spare cells
-  // Each input has its own tie cell. The spare ring stage gets F low and R high, so
-  // both spares see their C-element inputs low and hold Q low.
+  // Each input has its own tie cell. The spare ring stages get F low and R high, so
+  // every spare sees its C-element inputs low and holds Q low. RESET_B and SET_B are
+  // tied high, which leaves reset and set inactive.
   wire spare_c2_a, spare_c2_b, spare_strs_f, spare_strs_r;
+  wire spare_c2r_a, spare_c2r_b, spare_c2r_reset_b;
+  wire spare_strsr_f, spare_strsr_r, spare_strsr_reset_b;
+  wire spare_strss_f, spare_strss_r, spare_strss_set_b;
   sg13g2_tielo spare_tie_c2_a (.L_LO(spare_c2_a));
   sg13g2_tielo spare_tie_c2_b (.L_LO(spare_c2_b));
   sg13g2_tielo spare_tie_strs_f (.L_LO(spare_strs_f));
   sg13g2_tiehi spare_tie_strs_r (.L_HI(spare_strs_r));
+  sg13g2_tielo spare_tie_c2r_a (.L_LO(spare_c2r_a));
+  sg13g2_tielo spare_tie_c2r_b (.L_LO(spare_c2r_b));
+  sg13g2_tiehi spare_tie_c2r_reset_b (.L_HI(spare_c2r_reset_b));
+  sg13g2_tielo spare_tie_strsr_f (.L_LO(spare_strsr_f));
+  sg13g2_tiehi spare_tie_strsr_r (.L_HI(spare_strsr_r));
+  sg13g2_tiehi spare_tie_strsr_reset_b (.L_HI(spare_strsr_reset_b));
+  sg13g2_tielo spare_tie_strss_f (.L_LO(spare_strss_f));
+  sg13g2_tiehi spare_tie_strss_r (.L_HI(spare_strss_r));
+  sg13g2_tiehi spare_tie_strss_set_b (.L_HI(spare_strss_set_b));
   fr_c2_1 spare_c2 (.A(spare_c2_a), .B(spare_c2_b), .Q());
   fr_strs_1 spare_strs (.F(spare_strs_f), .R(spare_strs_r), .Q());
+  fr_c2r_1 spare_c2r (.A(spare_c2r_a), .B(spare_c2r_b), .RESET_B(spare_c2r_reset_b), .Q());
+  fr_strsr_1 spare_strsr (.F(spare_strsr_f), .R(spare_strsr_r), .RESET_B(spare_strsr_reset_b), .Q());
+  fr_strss_1 spare_strss (.F(spare_strss_f), .R(spare_strss_r), .SET_B(spare_strss_set_b), .Q());
 endmodule
