@@ -63,7 +63,7 @@ $(VERILOG) &: build/lib/fickle_ring_tt.lib fickle_ring/verilog.py
 	$(PYTHON) -m fickle_ring.verilog --lib $< --out build/verilog $(CELLS)
 
 $(CDL): $(CELLS:%=cells/%.spice) fickle_ring/cdl.py $(VENV)/.installed
-	$(PYTHON) -m fickle_ring.cdl --out $@ $(CELLS:%=cells/%.spice)
+	$(PYTHON) -m fickle_ring.cdl --out $@ $(sort $(CELLS:%=cells/%.spice))
 
 build/reports/arcs.txt: $(LIBS) fickle_ring/arcreport.py
 	$(PYTHON) -m fickle_ring.arcreport --out $@ $(LIBS)

@@ -23,6 +23,14 @@ xc2_low one_up both_down q_c2_low vdd vss fr_c2_1
 xstrs_high one_down both_up_b q_strs_high vdd vss fr_strs_1
 xstrs_low one_up both_down_b q_strs_low vdd vss fr_strs_1
 
+* fr_c2r_1, fr_strsr_1 and fr_strss_1, control inactive
+xc2r_high one_down both_up vdd q_c2r_high vdd vss fr_c2r_1
+xc2r_low one_up both_down vdd q_c2r_low vdd vss fr_c2r_1
+xstrsr_high one_down both_up_b vdd q_strsr_high vdd vss fr_strsr_1
+xstrsr_low one_up both_down_b vdd q_strsr_low vdd vss fr_strsr_1
+xstrss_high one_down both_up_b vdd q_strss_high vdd vss fr_strss_1
+xstrss_low one_up both_down_b vdd q_strss_low vdd vss fr_strss_1
+
 .tran 1n 20.005u 0 50n
 
 .meas tran start_c2_high find v(q_c2_high) at=5n
@@ -48,4 +56,39 @@ xstrs_low one_up both_down_b q_strs_low vdd vss fr_strs_1
 .meas tran most_strs_low max v(q_strs_low) from=5n to=20.005u
 .meas tran up_strs_low param='1000 * (most_strs_low - start_strs_low)'
 .meas tran down_strs_low param='1000 * (start_strs_low - least_strs_low)'
+.meas tran start_c2r_high find v(q_c2r_high) at=5n
+.meas tran least_c2r_high min v(q_c2r_high) from=5n to=20.005u
+.meas tran most_c2r_high max v(q_c2r_high) from=5n to=20.005u
+.meas tran up_c2r_high param='1000 * (most_c2r_high - start_c2r_high)'
+.meas tran down_c2r_high param='1000 * (start_c2r_high - least_c2r_high)'
+
+.meas tran start_c2r_low find v(q_c2r_low) at=5n
+.meas tran least_c2r_low min v(q_c2r_low) from=5n to=20.005u
+.meas tran most_c2r_low max v(q_c2r_low) from=5n to=20.005u
+.meas tran up_c2r_low param='1000 * (most_c2r_low - start_c2r_low)'
+.meas tran down_c2r_low param='1000 * (start_c2r_low - least_c2r_low)'
+
+.meas tran start_strsr_high find v(q_strsr_high) at=5n
+.meas tran least_strsr_high min v(q_strsr_high) from=5n to=20.005u
+.meas tran most_strsr_high max v(q_strsr_high) from=5n to=20.005u
+.meas tran up_strsr_high param='1000 * (most_strsr_high - start_strsr_high)'
+.meas tran down_strsr_high param='1000 * (start_strsr_high - least_strsr_high)'
+
+.meas tran start_strsr_low find v(q_strsr_low) at=5n
+.meas tran least_strsr_low min v(q_strsr_low) from=5n to=20.005u
+.meas tran most_strsr_low max v(q_strsr_low) from=5n to=20.005u
+.meas tran up_strsr_low param='1000 * (most_strsr_low - start_strsr_low)'
+.meas tran down_strsr_low param='1000 * (start_strsr_low - least_strsr_low)'
+
+.meas tran start_strss_high find v(q_strss_high) at=5n
+.meas tran least_strss_high min v(q_strss_high) from=5n to=20.005u
+.meas tran most_strss_high max v(q_strss_high) from=5n to=20.005u
+.meas tran up_strss_high param='1000 * (most_strss_high - start_strss_high)'
+.meas tran down_strss_high param='1000 * (start_strss_high - least_strss_high)'
+
+.meas tran start_strss_low find v(q_strss_low) at=5n
+.meas tran least_strss_low min v(q_strss_low) from=5n to=20.005u
+.meas tran most_strss_low max v(q_strss_low) from=5n to=20.005u
+.meas tran up_strss_low param='1000 * (most_strss_low - start_strss_low)'
+.meas tran down_strss_low param='1000 * (start_strss_low - least_strss_low)'
 .end

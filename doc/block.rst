@@ -21,8 +21,9 @@ has no role yet.
      - Cells
      - State
    * - self-timed ring
-     - 16 fr_strs_1, stage i with F from stage i - 1 and R from stage i + 1
-     - no reset, so no token count is set yet
+     - 16 stages, stage i with F from stage i - 1 and R from stage i + 1: fr_strss_1 at
+       positions 0, 4, 8 and 12, fr_strsr_1 at 2, 6, 10 and 14, fr_strs_1 at the odd ones
+     - 8 tokens, loaded by ``ring_reset_b``
    * - ring tap
      - sg13g2_inv_1 on stage 0, then sg13g2_buf_1 to ``ring_tap``
      - built
@@ -31,12 +32,13 @@ has no role yet.
        from the right through a sg13g2_inv_1
      - control only, no data path or reset
    * - spare cells
-     - one fr_c2_1 and one fr_strs_1, inputs tied through sg13g2_tielo and sg13g2_tiehi
+     - one fr_c2r_1, inputs tied low and RESET_B tied high through its own kit tie cells
      - built
 
-The ring needs the ring stages with set and reset (fr_strss_1 and fr_strsr_1) before it
-can hold a stated token count. The reference ring, the sampler and the FIFO's data path
-come with their cells.
+While ``ring_reset_b`` is low the even stages hold 1, 0, 1, 0 and every odd stage follows
+its F input, so the ring holds 1100 repeated: 8 tokens and 8 bubbles in 16 stages. When
+``ring_reset_b`` rises, the ring runs freely. The reference ring, the sampler and the
+FIFO's data path come with their cells.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -44,6 +46,9 @@ come with their cells.
    * - Port
      - Direction
      - Use
+   * - ring_reset_b
+     - input
+     - holds the ring in its initial state while low
    * - ring_tap
      - output
      - stage 0 of the ring through a minimum inverter and a buffer
@@ -215,11 +220,11 @@ and the stage times that ``make check`` prints.
    * - Figure
      - Value
    * - instances of the netlist
-     - 32: 22 fr_ cells, 5 inverters, 1 buffer, 4 tie cells
+     - 30: 21 fr_ cells, 5 inverters, 1 buffer, 3 tie cells
    * - cell area
-     - 484 um2, of which 420.94 um2 is fr_ cells
+     - 504 um2, of which 448.16 um2 is fr_ cells
    * - fill cells added
-     - 701
+     - 710
    * - die
      - 142.56 um by 142.38 um, core utilisation 5 percent
    * - netlist comparison

@@ -34,16 +34,51 @@ break, because the network's odd-degree nodes are its two midpoints.
      - ring stage, Q = C(F, not R)
      - F, R
      - Q
+   * - fr_c2r_1
+     - Q = C(A, B), Q = 0 while RESET_B is low
+     - A, B, RESET_B
+     - Q
+   * - fr_strsr_1
+     - ring stage, Q = 0 while RESET_B is low
+     - F, R, RESET_B
+     - Q
+   * - fr_strss_1
+     - ring stage, Q = 1 while SET_B is low
+     - F, R, SET_B
+     - Q
 
 fr_strs_1 is the stage of a self-timed ring. F takes the output of the stage before, and R
 the output of the stage after, which a small inverter inside the cell turns into the
 second input of the C-element.
 
+Reset and set
+-------------
+
+The reset cells act on the inner node. A PMOS gated by RESET_B pulls X high, and an NMOS
+gated by RESET_B in series with the whole pull-down network keeps the network from pulling
+X low, so Q is 0 whatever the inputs are. An active-low set cannot pull X low with two
+transistors, because only a PMOS conducts while SET_B is low. fr_strss_1 therefore sets Q
+itself: its output stage is a NAND of X and SET_B, with a PMOS gated by SET_B from VDD to Q
+and an NMOS gated by SET_B in series with the output NMOS. While the control is high, all
+three cells behave exactly as fr_c2_1 and fr_strs_1.
+
+The network and the control devices leave no free Metal1 track across the core, so the
+three cells join X (or the control) across it with short horizontal Metal2 jumpers, at
+y = 0.755 to 0.965 um and 2.505 to 2.715 um. The LEF covers them as Metal2 obstructions,
+and the pins stay on Metal1.
+
+In a ring you use fr_strss_1 and fr_strsr_1 at alternate even positions and fr_strs_1 at
+the odd ones. While the control is low the even stages hold 1, 0, 1, 0 and every odd stage
+follows its F input, because its F and R differ, so the ring holds 1100 repeated: 8 tokens
+in 16 stages (see :doc:`block`). Note that the Liberty files give the arcs from RESET_B and
+SET_B to Q but no constraint on the inputs around the control's release. Hold the inputs
+steady around the release, as the ring and the FIFO do.
+
 Transistor sizes
 ----------------
 
-Every device is sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um and one finger. Widths are
-in um.
+Every device is sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um. Widths are in um, and a
+width marked (2) is drawn as two fingers.
 
 .. list-table::
    :header-rows: 1
@@ -52,17 +87,38 @@ in um.
      - R inverter (N / P)
      - Network (N / P, each of 5)
      - Output inverter (N / P)
+     - Control (N / P)
      - Transistors
    * - fr_c2_1
      - none
      - 0.50 / 0.80
      - 0.50 / 0.92
+     - none
      - 12
    * - fr_strs_1
      - 0.60 / 0.90
      - 0.73 / 1.01
      - 0.60 / 0.92
+     - none
      - 14
+   * - fr_c2r_1
+     - none
+     - 0.50 / 0.80
+     - 0.50 / 0.92
+     - 0.96 / 0.30
+     - 14
+   * - fr_strsr_1
+     - 0.60 / 0.90
+     - 0.73 / 1.01
+     - 0.80 (2) / 1.44 (2)
+     - 1.92 (2) / 0.30
+     - 16
+   * - fr_strss_1
+     - 0.60 / 0.90
+     - 0.73 / 1.01
+     - 0.80 (2) / 1.09 (2)
+     - 1.92 (2) / 0.30
+     - 16
 
 The output inverter of fr_c2_1 is sized for equal rise and fall times at tt, as in the
 reference paper. The first estimate, 0.60 / 0.92, gave a rise time 1.14, 1.24 and 1.27
@@ -116,9 +172,66 @@ lvs figures ``CELL.area_um2`` of ``signoff run signoff/fickle_ring.toml`` on 202
      - 11
      - 5.28
      - 19.96
+   * - fr_c2r_1
+     - 11
+     - 5.28
+     - 19.96
+   * - fr_strsr_1
+     - 14
+     - 6.72
+     - 25.40
+   * - fr_strss_1
+     - 14
+     - 6.72
+     - 25.40
 
 For comparison, the kit's LEF gives sg13g2_mux2_1 (six gate columns, like fr_c2_1) 10
 sites and sg13g2_xor2_1 8 sites. fr_c2_1 meets the stretch bound of the specification, 17.01 um2, with nine sites.
+
+Delays in the ring
+------------------
+
+The ring's period is four stage firings, each an R inverter and a C-element, so the F to
+Q and R to Q delays of the ring stages matter. The set and reset stages carry a series
+device in one path, so their output inverters are wider. The table gives the delays at
+the second grid point (input slew 96.6 ps, load 23.4 fF) from ``lib/fickle_ring_tt.lib``
+and ``lib/fickle_ring_ss.lib`` of the ``make liberty`` run of 2026-12-22, rise / fall of Q
+in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - F to Q, tt
+     - R to Q, tt
+     - F to Q, ss
+     - R to Q, ss
+   * - fr_strs_1
+     - 166.1 / 164.7
+     - 216.0 / 206.8
+     - 247.5 / 252.0
+     - 319.4 / 314.4
+   * - fr_strsr_1
+     - 152.8 / 157.6
+     - 199.5 / 199.3
+     - 226.1 / 239.3
+     - 295.2 / 301.7
+   * - fr_strss_1
+     - 159.8 / 159.9
+     - 209.1 / 203.6
+     - 237.4 / 242.4
+     - 309.4 / 307.2
+
+In a deck of 100 ps ramps into 10 fF, run on the extracted cells on 2026-12-22, the set
+and reset stages were within 1 percent of fr_strs_1 on every arc at both corners. At 23.4 fF their wider output inverters make them
+up to 9 percent faster. The control arcs are slow on the edge that the weak control PMOS
+makes (RESET_B to Q fall, 353 ps at tt, SET_B to Q rise, 379 ps), which matters only at
+the release of a reset.
+
+fr_c2r_1 keeps fr_c2_1's sizes, and its single-finger series NMOS makes it slower: A to Q
+is 194.2 ps rising and 189.6 ps falling at tt, against 171.8 ps and 183.9 ps for fr_c2_1.
+In the same 10 fF deck a two-finger series NMOS cut the rising penalty from 19 to 12
+percent at tt, for one more site, and fr_c2r_1 keeps the 11-site form.
 
 Beside the kit
 --------------

@@ -76,7 +76,9 @@ Findings
      - serious
      - The floor is 500 MHz, the ring stages are sized for speed at ss, taps hang behind
        minimum inverters, and 6 against 8 tokens is studied.
-     - ring bench at ss and the ring sizing study, both planned in a later step
+     - fr_strsr_1 and fr_strss_1 keep fr_strs_1's F and R delays within 1 percent at ss
+       (:doc:`cells`); the ring bench at ss and the ring sizing study are planned in a
+       later step
    * - R8
      - Removing an acknowledge delay cannot fail the FIFO test, because the next register's
        data still changes long after its clock edge.
@@ -89,7 +91,9 @@ Findings
      - serious
      - A reset-state test requires the pattern 1100 at every stage during reset and no
        unknown value after release, and the lost-token fault must fail it.
-     - planned with the reset and set ring stages
+     - fr_trng's ring now takes its 8 tokens from fr_strss_1 and fr_strsr_1 under
+       ``ring_reset_b``; the reset-state test and the lost-token fault are planned with
+       the ring bench
    * - R10
      - The network's only odd-degree nodes are its two midpoints, so the output inverter
        needs a diffusion break, and fr_c2_1 cannot fit eight sites.
@@ -171,3 +175,15 @@ Found while drawing
      - The fault removes the feedback pair from both views instead. Only the off-state
        leakage of the pair between the two midpoints is lost, and the inner node still
        floats while the inputs disagree.
+   * - D5
+     - An active-low set cannot pull the inner node low with two transistors, because
+       only a PMOS conducts while SET_B is low.
+     - minor
+     - fr_strss_1 sets Q instead, with a NAND of X and SET_B as its output stage, and its
+       output devices are wider to keep the ring delays (:doc:`cells`).
+   * - D6
+     - The reset and set devices leave no free Metal1 track across the C-element core.
+     - minor
+     - The three cells cross it with short Metal2 jumpers, which the LEF covers as
+       obstructions; fr_trng still routes with every pin reached (routed item,
+       2026-12-22).

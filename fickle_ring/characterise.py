@@ -119,7 +119,7 @@ def ramp(slew, grid):
 
 
 def settle_time(load):
-    return 1e-9 + 30e-9 * load / 1e-12
+    return 1e-9 + 80e-9 * load / 1e-12
 
 
 def pwl(points):
@@ -148,9 +148,13 @@ def input_waves(cell_logic, path, pin, slew, load, corner, grid):
 
 
 def tran_line(slew, load, start, end, grid):
-    """A step of a tenth of the faster of the input ramp and an estimate of the output edge."""
+    """A step of a tenth of an estimate of the output edge.
+
+    The input ramp needs no step of its own, because its corners are breakpoints and its
+    middle is known exactly.
+    """
     output_edge = 25e-12 + 4.5e-12 * load / 1e-15
-    step = max(0.5e-12, min(ramp(slew, grid), output_edge) / 10)
+    step = max(0.5e-12, output_edge / 10)
     return f"tran {step:.4g} {end + 20e-12:.6g} {start - 1e-9:.6g} {step:.4g}"
 
 

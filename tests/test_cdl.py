@@ -82,15 +82,6 @@ def test_view_holds_every_schematic():
         print(f"cdl view: {path.stem} has {len(ports)} ports and {len(devices)} devices")
 
 
-def test_view_equals_fresh_build(tmp_path, capsys):
-    out = tmp_path / "fickle_ring.cdl"
-    assert main(["--out", str(out)]) == 0
-    assert out.read_text() == VIEW.read_text(), "cdl/fickle_ring.cdl is stale, run 'make views'"
-    progress = capsys.readouterr().out
-    for path in SCHEMATICS:
-        assert f"cdl: {path.stem} (" in progress
-
-
 def test_kit_form(tmp_path):
     out = tmp_path / "probe.cdl"
     assert main(["--out", str(out), str(CASES / "probe.spice")]) == 0

@@ -37,7 +37,7 @@ def test_failed_measure_fails():
 
 def test_bench_cases_cover_every_cell_and_level():
     names = hold_droop.expected()
-    cells = {"c2", "strs"}
+    cells = {"c2", "strs", "c2r", "strsr", "strss"}
     for cell in cells:
         for level in ("high", "low"):
             assert f"up_{cell}_{level}" in names and f"down_{cell}_{level}" in names

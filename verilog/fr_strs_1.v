@@ -32,8 +32,8 @@ module fr_strs_1 (Q, F, R);
 
     specify
         // cell_rise and cell_fall at index_1[1] and index_2[1], 0.0966 ns input slew and 0.0234 pF load
-        (F => Q) = (0.165983, 0.16447);
-        (R -=> Q) = (0.215871, 0.206682);
+        (F => Q) = (0.166143, 0.164664);
+        (R -=> Q) = (0.216017, 0.206844);
     endspecify
 
 endmodule
