@@ -232,4 +232,4 @@ and the stage times that ``make check`` prints.
    * - kit DRC and LVS of the merged GDS
      - no violation, 328 devices match (routed item)
    * - flow time
-     - 33 s wall, 64 s CPU, netlist comparisons included
+     - 54 s wall, 111 s CPU, netlist comparisons included

@@ -68,8 +68,9 @@ Findings
      - One ngspice process measures a whole table, and every CI stage prints its wall and
        CPU time.
      - stage times printed by ``.ci/run``; one ngspice process measures a whole table, and
-       the characterise stage of the clean-clone CI run of 2026-12-22 took 41 s wall and
-       152 s CPU for both cells at both corners, the whole run 124 s wall and 305 s CPU
+       the characterise stage of the last clean-clone CI run of 2026-12-22 took 191 s
+       wall and 742 s CPU for five cells at both corners, the whole run 327 s wall and
+       1033 s CPU (17 core-minutes)
    * - R7
      - The 16-stage, 8-token ring ran at 0.92 to 0.95 GHz at ss before layout parasitics,
        under the first floor of 1000 MHz.
