@@ -68,7 +68,7 @@ Findings
      - One ngspice process measures a whole table, and every CI stage prints its wall and
        CPU time.
      - stage times printed by ``.ci/run``; one ngspice process measures a whole table, and
-       the characterise stage of the last clean-clone CI run of 2026-12-22 took 191 s
+       the characterise stage of a clean-clone CI run of 2026-12-22 took 191 s
        wall and 742 s CPU for five cells at both corners, the whole run 327 s wall and
        1033 s CPU (17 core-minutes)
    * - R7
