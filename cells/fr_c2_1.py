@@ -25,7 +25,5 @@ def build(template):
     cell.pin("A", "input", *core["pads"]["A"])
     cell.pin("B", "input", 0.10, y1, x2, y2)
     cell.pin("Q", "output", *core["q_column"])
-    rail = template["rail"]["width"] / 2
-    cell.pin("VDD", "inout", 0, cell.height - rail, cell.width, cell.height + rail, use="power")
-    cell.pin("VSS", "inout", 0, -rail, cell.width, rail, use="ground")
+    cell.supply_pins()
     return cell

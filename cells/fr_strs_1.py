@@ -30,7 +30,5 @@ def build(template):
     cell.pin("F", "input", *core["pads"]["A"])
     cell.pin("R", "input", *inverter["pad"])
     cell.pin("Q", "output", *core["q_column"])
-    rail = template["rail"]["width"] / 2
-    cell.pin("VDD", "inout", 0, cell.height - rail, cell.width, cell.height + rail, use="power")
-    cell.pin("VSS", "inout", 0, -rail, cell.width, rail, use="ground")
+    cell.supply_pins()
     return cell

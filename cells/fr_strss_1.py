@@ -44,7 +44,5 @@ def build(template):
     cell.pin("R", "input", *control["in_pad"])
     cell.pin("SET_B", "input", *control["pad"])
     cell.pin("Q", "output", *output["q_column"])
-    rail = template["rail"]["width"] / 2
-    cell.pin("VDD", "inout", 0, cell.height - rail, cell.width, cell.height + rail, use="power")
-    cell.pin("VSS", "inout", 0, -rail, cell.width, rail, use="ground")
+    cell.supply_pins()
     return cell

@@ -64,6 +64,12 @@ class Cell:
         self.labels.append((name, x1, y1, x2, y2))
         self.pins[name] = {"direction": direction, "use": use}
 
+    def supply_pins(self):
+        """Label both rails as the last ports, VDD then VSS."""
+        rail = self.template["rail"]["width"] / 2
+        self.pin("VDD", "inout", 0, self.height - rail, self.width, self.height + rail, use="power")
+        self.pin("VSS", "inout", 0, -rail, self.width, rail, use="ground")
+
     def template_rows(self):
         """Rails, taps, NWell and the pSD bands of the cell template."""
         t = self.template

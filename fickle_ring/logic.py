@@ -2,7 +2,6 @@
 
 import collections
 import itertools
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +9,6 @@ from pathlib import Path
 from fickle_ring import ROOT
 
 TABLE = ROOT / "cells" / "logic.toml"
-TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|()]))")
 
 
 class LogicError(ValueError):
@@ -19,24 +17,19 @@ class LogicError(ValueError):
 
 def compile_expression(text, names, where):
     """Turn a Liberty expression over 'names' into a function of a {name: 0 or 1} dict."""
-    python, position = [], 0
-    while position < len(text.rstrip()):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise LogicError(f"{where}: cannot read {text[position:].strip()!r} in {text!r}")
-        name, symbol = match.groups()
-        if name is not None:
-            if name not in names:
-                raise LogicError(f"{where}: {name} is no input of the cell")
-            python.append(f"levels[{name!r}]")
-        else:
-            python.append({"!": " not ", "&": " and ", "|": " or ", "(": "(", ")": ")"}[symbol])
-        position = match.end()
+    import sympy
+    from liberty.boolean_functions import parse_boolean_function
+
     try:
-        code = compile(" ".join(python).strip() or "False", where, "eval")
-    except SyntaxError:
-        raise LogicError(f"{where}: {text!r} is no expression") from None
-    return lambda levels: bool(eval(code, {"__builtins__": {}}, {"levels": levels}))
+        tree = parse_boolean_function(text)
+    except Exception as error:
+        reason = str(error).splitlines()[0] if str(error) else type(error).__name__
+        raise LogicError(f"{where}: cannot read {text!r} ({reason})") from None
+    unknown = sorted(symbol.name for symbol in tree.free_symbols if symbol.name not in names)
+    if unknown:
+        raise LogicError(f"{where}: {', '.join(unknown)} is no input of the cell")
+    symbols = sorted(tree.free_symbols, key=lambda symbol: symbol.name)
+    return lambda levels: bool(tree.subs({symbol: bool(levels[symbol.name]) for symbol in symbols}))
 
 
 @dataclass(frozen=True)
