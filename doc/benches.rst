@@ -59,8 +59,8 @@ The figures come from ``signoff run signoff/fickle_ring.toml`` on 2026-12-22.
    * - balance ratio, 5 / 20 / 50 fF
      - 0.981 / 1.035 / 1.053
      - 0.928 / 0.963 / 0.976
-   * - hold droop, mV
-     - 0.343
+   * - hold droop over all five C-elements, mV
+     - 0.534
      - 0.341
 
 The cut-feedback fault (``tests/faults/cut_feedback.patch``) removes the feedback pair of

@@ -145,9 +145,9 @@ without a wider cell. The ratios come from the balance bench of ``signoff run`` 
      - 0.976
 
 The balance costs no area. It costs fall delay: at 96.6 ps input slew and 23.4 fF the A to
-Q fall delay grew from 167.7 ps to 183.7 ps, and at the middle grid point from 328.8 ps to
-368.2 ps, while the rise delay stayed within 2 ps (tt Liberty before and after the
-re-size). fr_strs_1 has wider networks
+Q fall delay grew from 167.7 ps to 183.9 ps, and at the middle grid point from 328.8 ps to
+368.7 ps, while the rise delay stayed within 2 ps (tt Liberty of the first estimate and the
+present one, both from ``make liberty`` on 2026-12-22). fr_strs_1 has wider networks
 because the ring's period is set at ss by the slowest pair of neighbouring stages, and its
 sizes will be set by the ring sizing study.
 
@@ -239,8 +239,8 @@ Beside the kit
 The table sets fr_c2_1 beside a C-element built from sg13g2_stdcell gates in the majority
 form, Q = NAND3(NAND2(A, B), NAND2(A, Q), NAND2(B, Q)), at tt and the middle point of the
 kit's grid (input slew 329.4 ps, load 64.8 fF). The fr_c2_1 figures are the entries of
-``lib/fickle_ring_tt.lib`` from the characterisation run of ``make liberty`` on
-2026-12-22. The kit figures come from ``reports/kit_celement_tt.txt``, which
+``lib/fickle_ring_tt.lib`` from the characterisation run of ``make liberty`` with five
+cells on 2026-12-22. The kit figures come from ``reports/kit_celement_tt.txt``, which
 ``fickle_ring/kitref.py`` sums along the critical path from the kit's own tt Liberty, with
 each stage loaded by the pins it drives and Q loaded by the point's load plus the two
 feedback inputs.
@@ -252,19 +252,19 @@ feedback inputs.
      - fr_c2_1
      - kit gates
    * - A to Q delay, rise / fall (ps)
-     - 359.5 / 368.2
+     - 359.9 / 368.7
      - 352.4 / 575.5
    * - B to Q delay, rise / fall (ps)
-     - 362.1 / 370.2
+     - 362.5 / 370.7
      - 354.0 / 577.0
    * - Q slew, rise / fall (ps)
-     - 337.6 / 319.5
+     - 337.6 / 319.4
      - 298.6 / 583.2
    * - input capacitance, A / B (fF)
-     - 3.60 / 3.83
+     - 3.62 / 3.85
      - 5.77 / 5.86
    * - internal energy of a Q edge from A, rise / fall (fJ)
-     - 5.58 / 12.79
+     - 5.62 / 12.88
      - 4.72 / 7.54
    * - leakage, mean over the six held states (pW)
      - 129.4

@@ -109,7 +109,7 @@ Findings
      - The hold bench holds each level for 20 us and prints the droop of Q, and the
        cut-feedback fault must fail it at ss.
      - hold bench and the cut_feedback fault of ``signoff run`` (2026-12-22): the good
-       cells droop by 0.34 mV at both corners, the cut copy by 0.51 mV at tt and 1080 mV
+       cells droop by at most 0.53 mV, the cut copy by 0.51 mV at tt and 1080 mV
        at ss, so the fault is caught at ss only (:doc:`benches`)
    * - S1
      - Icarus Verilog parses ``$setup`` and ``$hold`` but does not run them. A register
