@@ -16,12 +16,14 @@ LIBS := $(CORNERS:%=build/lib/fickle_ring_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CDL := build/cdl/fickle_ring.cdl
 REPORTS := build/reports/arcs.txt build/reports/kit_celement_tt.txt
+KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+BLOCK_SCHEMATIC := build/schematic/fr_trng.spice
 
 # each stage of 'make check' prints its wall and CPU time
 STAGE = /usr/bin/time -f "== stage $(1): %e s wall, %U s user + %S s system CPU"
 SUBMAKE = $(MAKE) --no-print-directory
 
-.PHONY: all cells lef extract liberty verilog cdl reports block views template test unit signoff check clean
+.PHONY: all cells lef extract liberty verilog cdl reports block views template test unit signoff check ring-times clean
 
 all: cells lef extract liberty verilog cdl reports block
 
@@ -41,8 +43,12 @@ cdl: $(CDL)
 reports: $(REPORTS)
 
 # place and route fr_trng into build/block
-block: cells
+block: cells $(BLOCK_SCHEMATIC)
 	$(SUBMAKE) -C block
+
+# schematic of fr_trng for its extraction, from the source netlist and never from the layout
+$(BLOCK_SCHEMATIC): block/fr_trng/fr_trng.v fickle_ring/blockspice.py fickle_ring/netcompare.py $(CELLS:%=cells/%.spice) $(VENV)/.installed
+	$(PYTHON) -m fickle_ring.blockspice $< $@ $(CELLS:%=--spice cells/%.spice) --spice $(KIT_SPICE)
 
 build/gds/%.gds: cells/%.py fickle_ring/layout.py fickle_ring/celement.py fickle_ring/draw.py fickle_ring/bands.py fickle_ring/gds.py template/template.toml $(VENV)/.installed
 	$(PYTHON) -m fickle_ring.draw $*
@@ -100,8 +106,19 @@ check:
 	@$(call STAGE,place and route) $(SUBMAKE) block
 	@$(call STAGE,unit tests) $(SUBMAKE) unit
 	@$(call STAGE,signoff run) signoff run $(CONFIG)
+	@$(SUBMAKE) ring-times
+	@$(call STAGE,ring estimate) $(PYTHON) -m fickle_ring.ringestimate --values build/signoff/fickle_ring/spec/values.csv
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ngspice's own time of each ring bench run, which dominates the signoff run
+ring-times:
+	@for corner in $(CORNERS); do \
+	  log=build/signoff/fickle_ring/spec/ring/$$corner/run.log; \
+	  time=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$log 2>/dev/null); \
+	  test -n "$$time" || { echo "no ngspice time in $$log" >&2; exit 1; }; \
+	  echo "== ring bench at $$corner: $$time s of ngspice analysis"; \
+	done
 
 clean:
 	rm -rf build

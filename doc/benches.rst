@@ -22,6 +22,11 @@ prints every figure of one bench without judging the rest of the library.
      - ``hold.droop_mv``, the largest movement of Q of any C-element holding either level
      - 100 mV at most
      - tt and ss
+   * - ``ring.sp``
+     - ``ring.custom_mhz``, ``ring.reference_mhz`` and ``ring.speedup`` of the extracted
+       fr_trng (:doc:`ring`)
+     - 500 MHz, 100 MHz and 1.0 at least
+     - tt and ss (speedup at tt)
 
 Output balance
 --------------

@@ -8,6 +8,12 @@ flow into ``build/block``, and the routed item of ``signoff run`` checks that th
 uses every row cell as it is drawn now and that its merged GDS passes the kit's DRC and
 LVS.
 
+The block is also a cell of the sign-off configuration, with no row and no LEF, so that
+``signoff extract`` writes the parasitic netlist of both rings for the ring bench. Its
+schematic, ``build/schematic/fr_trng.spice``, is written from the source netlist by
+``python -m fickle_ring.blockspice`` and never from the layout. The ring bench stands in
+for the logic check, because the rings never settle.
+
 Contents
 --------
 
@@ -20,12 +26,16 @@ has no role yet.
    * - Part
      - Cells
      - State
-   * - self-timed ring
+   * - custom ring
      - 16 stages, stage i with F from stage i - 1 and R from stage i + 1: fr_strss_1 at
        positions 0, 4, 8 and 12, fr_strsr_1 at 2, 6, 10 and 14, fr_strs_1 at the odd ones
      - 8 tokens, loaded by ``ring_reset_b``
-   * - ring tap
-     - sg13g2_inv_1 on stage 0, then sg13g2_buf_1 to ``ring_tap``
+   * - reference ring
+     - the same ring of sg13g2_stdcell C-elements, four kit cells a stage (:doc:`ring`)
+     - 8 tokens, loaded by ``ref_reset_b``
+   * - ring taps
+     - sg13g2_inv_1 on stage 0 of each ring, then sg13g2_buf_1 to ``ring_tap`` and
+       ``ref_tap``
      - built
    * - pipeline control
      - four fr_c2_1, each taking the request from the left and the inverted acknowledge
@@ -35,10 +45,11 @@ has no role yet.
      - one fr_c2r_1, inputs tied low and RESET_B tied high through its own kit tie cells
      - built
 
-While ``ring_reset_b`` is low the even stages hold 1, 0, 1, 0 and every odd stage follows
-its F input, so the ring holds 1100 repeated: 8 tokens and 8 bubbles in 16 stages. When
-``ring_reset_b`` rises, the ring runs freely. The reference ring, the sampler and the
-FIFO's data path come with their cells.
+While ``ring_reset_b`` is low the custom ring's even stages hold 1, 0, 1, 0 and every odd
+stage follows its F input, so the ring holds 1100 repeated: 8 tokens and 8 bubbles in 16
+stages. When ``ring_reset_b`` rises, the ring runs freely. The reference ring does the same
+under ``ref_reset_b``. :doc:`ring` gives both rings' frequencies after extraction. The
+sampler and the FIFO's data path come with their cells.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -48,10 +59,16 @@ FIFO's data path come with their cells.
      - Use
    * - ring_reset_b
      - input
-     - holds the ring in its initial state while low
+     - holds the custom ring in its initial state while low
    * - ring_tap
      - output
-     - stage 0 of the ring through a minimum inverter and a buffer
+     - stage 0 of the custom ring through a minimum inverter and a buffer
+   * - ref_reset_b
+     - input
+     - holds the reference ring in its initial state while low
+   * - ref_tap
+     - output
+     - stage 0 of the reference ring through a minimum inverter and a buffer
    * - in_req
      - input
      - request into the pipeline (two-phase)
@@ -166,7 +183,7 @@ flow:
    check_library_cells fr_*
 
 The platform's power ring needs a core of at least 100 um with 20 um of die around it, so
-the block's die is 142.56 um by 142.38 um although its cells take under 500 um2.
+the block's die is 142.56 um by 142.38 um although its cells take about 1000 um2.
 
 Netlist comparison
 ------------------

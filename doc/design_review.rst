@@ -44,7 +44,9 @@ Findings
      - As a plain cell the block fails the logic check, because its ring taps never settle.
      - minor
      - The block's cell entry takes the ring bench instead, with that reason.
-     - planned in a later step, with the ring bench
+     - ``signoff run`` of 2026-12-22: the logic and arcs checks note that the ring bench
+       stands in for fr_trng, and the block's extracted netlist matches its schematic in
+       the lvs check
    * - R4
      - Metal2 tracks (0.42 um pitch) and sites (0.48 um) disagree, so no pin can sit on a
        track at every placement.
@@ -77,9 +79,9 @@ Findings
      - serious
      - The floor is 500 MHz, the ring stages are sized for speed at ss, taps hang behind
        minimum inverters, and 6 against 8 tokens is studied.
-     - fr_strsr_1 and fr_strss_1 keep fr_strs_1's F and R delays within 1 percent at ss
-       (:doc:`cells`); the ring bench at ss and the ring sizing study are planned in a
-       later step
+     - ring bench of ``signoff run`` (2026-12-22): the extracted custom ring runs at
+       995.6 MHz at ss and 1604.1 MHz at tt (:doc:`ring`); the ring sizing study and the
+       token count study are planned in a later step
    * - R8
      - Removing an acknowledge delay cannot fail the FIFO test, because the next register's
        data still changes long after its clock edge.
@@ -140,8 +142,8 @@ Findings
        odd number of words.
      - planned with the FIFO
 
-Found while drawing
--------------------
+Found while drawing and simulating
+----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +190,12 @@ Found while drawing
      - The three cells cross it with short Metal2 jumpers, which the LEF covers as
        obstructions; fr_trng still routes with every pin reached (routed item,
        2026-12-22).
+   * - D7
+     - After release the extracted custom ring never settles to evenly spaced tokens.
+       After about 16 periods it locks into groups of tokens, three short periods and one
+       long one, and its mean frequency falls by 1.3 percent on the way, so a bench that
+       times the first periods reads high.
+     - serious
+     - The ring bench waits 32 periods and measures 16, a multiple of the pattern. The
+       token count and the stage sizes that keep even spacing are part of the ring sizing
+       study.

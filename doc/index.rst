@@ -46,4 +46,5 @@ Contents
    views
    benches
    block
+   ring
    design_review

@@ -141,10 +141,10 @@ class Kit:
             key = "capacitance"
         return number(found, key, where)
 
-    def table(self, cell, kind, related, name, slew, load):
-        """Interpolated value of table 'name' of the 'kind' group of Y related to pin 'related'."""
-        where = f"{self.path}: {cell} {kind} {related} -> Y {name}"
-        output = self.pin(cell, "Y")
+    def table(self, cell, kind, related, name, slew, load, output="Y"):
+        """Interpolated value of table 'name' of the 'kind' group of an output related to pin 'related'."""
+        where = f"{self.path}: {cell} {kind} {related} -> {output} {name}"
+        output = self.pin(cell, output)
         owners = [g for g in output.get_groups(kind)
                   if unquote(g.get("related_pin", "")) == related]
         if len(owners) != 1:

@@ -1,0 +1,30 @@
+* fr_trng ring frequencies after release from reset
+* Both rings start from 1100 repeated. Each is timed on its tap over 16 periods after 32
+* periods of settling, because the custom ring takes about 16 periods to lock into a
+* pattern of three short periods and one long one, and its frequency falls by 1.3 percent
+* on the way.
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vring_reset ring_reset_b 0 pwl(0 0 1n 0 1.02n {vdd})
+vref_reset ref_reset_b 0 pwl(0 0 1n 0 1.02n {vdd})
+
+* pipeline at rest
+vin_req in_req 0 0
+vout_ack out_ack 0 0
+
+xdut ring_reset_b ring_tap ref_reset_b ref_tap in_req in_ack out_req out_ack vdd vss fr_trng
+cring_tap ring_tap 0 5f
+cref_tap ref_tap 0 5f
+
+* a 10 ps step is within 0.3 percent of a run capped at 1 ps
+.tran 10p 95n
+
+.meas tran custom_start when v(ring_tap)={vdd / 2} rise=33
+.meas tran custom_end when v(ring_tap)={vdd / 2} rise=49
+.meas tran custom_mhz param='16 / (custom_end - custom_start) / 1e6'
+.meas tran reference_start when v(ref_tap)={vdd / 2} rise=33
+.meas tran reference_end when v(ref_tap)={vdd / 2} rise=49
+.meas tran reference_mhz param='16 / (reference_end - reference_start) / 1e6'
+.meas tran speedup param='custom_mhz / reference_mhz'
+.end

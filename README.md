@@ -26,8 +26,9 @@ The build needs these tools on PATH, with `PDK_ROOT` pointing at a tree that hol
 ihp-sg13g2: Magic 8.3, netgen, KLayout, ngspice 45, Yosys, OpenROAD, OpenSTA, Icarus
 Verilog and Python 3.11 or newer. `FLOW_HOME` must point at the `flow` folder of
 OpenROAD-flow-scripts, which places and routes the block fr_trng, and `PYTHON_EXE` at a
-Python with the klayout module, which runs the kit's KLayout LVS deck in the tests. The Python packages (klayout, liberty-parser, sympy,
-pytest) are installed into `.venv` from PyPI.
+Python with the klayout module, which runs the kit's KLayout LVS deck in the tests. The
+Python packages (klayout, liberty-parser, sympy, matplotlib, pytest) are installed into
+`.venv` from PyPI.
 
 Sign-off is the command `signoff`, which must be installed on the machine. The project
 configures it in `signoff/fickle_ring.toml`, which includes the locked specification
@@ -38,4 +39,4 @@ and no release is cut while that list holds a row.
 ## Documentation
 
 The user guide is in `doc/` (reStructuredText): the library, the cell template, the cells,
-the routed block and the design review table.
+the routed block, its two self-timed rings and the design review table.
