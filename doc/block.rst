@@ -227,9 +227,9 @@ fails the comparison, and so does any difference, which stops the flow.
 Results
 -------
 
-These figures come from the run of ``.ci/run`` on a clean clone on 2026-12-22, on an
-8-core machine with NUM_CORES = 4: the flow's report, the routed item of ``signoff run``
-and the stage times that ``make check`` prints.
+These figures come from the run of ``.ci/run`` on a clean clone on 2026-12-22 at 22:45 UTC,
+on an 8-core machine with NUM_CORES = 4: the flow's report, the routed item of
+``signoff run`` and the stage times that ``make check`` prints.
 
 .. list-table::
    :header-rows: 1
@@ -237,16 +237,17 @@ and the stage times that ``make check`` prints.
    * - Figure
      - Value
    * - instances of the netlist
-     - 30: 21 fr_ cells, 5 inverters, 1 buffer, 3 tie cells
+     - 97: 21 fr_ cells, and 76 kit cells (31 inverters, 2 buffers, 16 OR2, 16 A22OI,
+       4 NAND2, 4 NOR2, 3 tie cells)
    * - cell area
-     - 504 um2, of which 448.16 um2 is fr_ cells
+     - 1031 um2, of which 448.2 um2 is fr_ cells
    * - fill cells added
-     - 710
+     - 700
    * - die
-     - 142.56 um by 142.38 um, core utilisation 5 percent
+     - 142.56 um by 142.38 um, core utilisation 10 percent
    * - netlist comparison
      - passes after synthesis, floorplan, placement, CTS, routing and finish
    * - kit DRC and LVS of the merged GDS
-     - no violation, 328 devices match (routed item)
+     - no violation, 640 devices match (routed item)
    * - flow time
-     - 54 s wall, 111 s CPU, netlist comparisons included
+     - 78 s wall, 165 s CPU, netlist comparisons included

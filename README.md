@@ -34,7 +34,10 @@ Sign-off is the command `signoff`, which must be installed on the machine. The p
 configures it in `signoff/fickle_ring.toml`, which includes the locked specification
 `signoff/fickle_ring.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed
 off. A run that ends `SIGNOFF OPEN` has every failing item listed in `signoff/pending`,
-and no release is cut while that list holds a row.
+and no release is cut while that list holds a row. The run judges the cells and the block
+that are built. The parts of the specification that are not built yet stand in
+`signoff/pending` as `project:` rows, which the run does not judge, so a `SIGNOFF PASS`
+with such rows still open is no release.
 
 ## Documentation
 
