@@ -33,7 +33,10 @@ ihp-sg13g2, and ``FLOW_HOME`` pointing at the ``flow`` folder of OpenROAD-flow-s
        stage's wall and CPU time and then ``signoff/pending``
 
 Only a sign-off run whose last line is ``SIGNOFF PASS`` is signed off. While items are
-open the run ends ``SIGNOFF OPEN`` and every open item stands in ``signoff/pending``.
+open the run ends ``SIGNOFF OPEN`` and every open item stands in ``signoff/pending``. The
+run judges what is built. Cells and parts of the specification that are not built yet
+stand in ``signoff/pending`` as ``project:`` rows, and no release is cut while any row
+stands, even after a passing run.
 
 Contents
 --------
