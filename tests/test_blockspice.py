@@ -43,6 +43,7 @@ def test_open_output_gets_a_net_of_its_own(tmp_path):
     ("unknown_master.v", "no subcircuit for sg13g2_buf_9"),
     ("unknown_pin.v", "tap_inv \\(sg13g2_inv_1\\) has no pin Z"),
     ("absent.v", "no such netlist"),
+    ("bus_port.v", "bus ports are not written yet: data"),
 ])
 def test_bad_netlist_fails(tmp_path, netlist, reason):
     with pytest.raises(SystemExit, match=reason):
