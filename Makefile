@@ -23,7 +23,7 @@ BLOCK_SCHEMATIC := build/schematic/fr_trng.spice
 STAGE = /usr/bin/time -f "== stage $(1): %e s wall, %U s user + %S s system CPU"
 SUBMAKE = $(MAKE) --no-print-directory
 
-.PHONY: all cells lef extract liberty verilog cdl reports block views template test unit signoff check ring-times clean
+.PHONY: all cells lef extract liberty verilog cdl reports block views template test unit reset-state signoff check ring-times clean
 
 all: cells lef extract liberty verilog cdl reports block
 
@@ -95,6 +95,10 @@ test: all
 
 unit: $(VENV)/.installed
 	$(PYTHON) -m pytest
+
+# the reset-state test of the block netlist alone, as the lost_token fault runs it
+reset-state: $(VENV)/.installed
+	$(PYTHON) -m pytest -s tests/test_reset_state.py::test_block_netlist
 
 signoff: all
 	signoff run $(CONFIG)

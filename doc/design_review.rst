@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
 the plan, each hunting one kind of failure (ordinary operation, limits and mode changes,
 budgets). Their figures came from short ngspice runs on schematic approximations and from
 the OpenROAD flow scripts. A second reading of the plan and the specification added the
-cases S1 to S3. The plan was changed for every finding that held, and no limit of the
+cases S1 to S3, and a review of the parts changed after it added R12 to R16, of which R14
+is listed here. The plan was changed for every finding that held, and no limit of the
 specification was eased.
 
 Findings
@@ -94,9 +95,9 @@ Findings
      - serious
      - A reset-state test requires the pattern 1100 at every stage during reset and no
        unknown value after release, and the lost-token fault must fail it.
-     - fr_trng's ring now takes its 8 tokens from fr_strss_1 and fr_strsr_1 under
-       ``ring_reset_b``; the reset-state test and the lost-token fault are planned with
-       the ring bench
+     - the reset-state test of fr_trng in Icarus (:doc:`ring`), which passes on the block
+       netlist, and the lost_token fault, which it catches in ``signoff run --only faults``
+       of 2026-12-22: ring[3] and ring[5] stay unknown in reset
    * - R10
      - The network's only odd-degree nodes are its two midpoints, so the output inverter
        needs a diffusion break, and fr_c2_1 cannot fit eight sites.
@@ -141,6 +142,20 @@ Findings
        FIFO and hold in_req and out_ack low before release, and a test will reset after an
        odd number of words.
      - planned with the FIFO
+   * - R14
+     - Fixed tt setup and hold windows in the register model miss violations at ss, where
+       the kit's flip-flop setup grows from 112 to 191 ps. An SDF entry that matches no
+       path is only a warning in Icarus and leaves a delay cell at zero delay, so the clean
+       FIFO behaves like the early-request fault.
+     - serious
+     - The register model takes its windows from each corner's Liberty. Icarus runs use
+       ``-gspecify``, and any SDF warning fails the run. The reset-state test holds
+       sample_clk still and the reference ring in reset.
+     - the reset-state test (:doc:`ring`) compiles with ``-gspecify``, holds the reference
+       ring in reset and fails on any input of fr_trng that its drive table leaves out, so
+       sample_clk must be given a level when it is added; it annotates no SDF (``make
+       unit`` of 2026-12-22). The windows per corner, the SDF check and the early-request
+       fault are planned with the FIFO
 
 Found while drawing and simulating
 ----------------------------------

@@ -44,6 +44,78 @@ ring runs freely. The ring bench holds both resets low for 1 ns. The two resets 
 separate, so you can run either ring alone, and a ring that you do not use should stay in
 reset, because a free-running ring draws current all the time.
 
+Testing the reset state
+-----------------------
+
+The reset-state test simulates the block netlist ``block/fr_trng/fr_trng.v`` in Icarus
+Verilog, with the library's models from ``verilog/`` and the kit's sg13g2_stdcell models.
+It is a cocotb testbench (``tests/reset_state_bench.py``) that pytest runs through cocotb's
+Python runner from ``tests/test_reset_state.py``. The netlist is compiled with
+``-gspecify``, because the specify delays of the models are the ring's only delays, and
+without them the ring is a zero-delay loop. No SDF is annotated, so each arc takes its
+model's delay, which is the tt Liberty value at 23.4 fF.
+
+Every input of fr_trng is driven from one table in ``fickle_ring/resetstate.py``.
+
+.. list-table:: Inputs of the reset-state test
+   :header-rows: 1
+
+   * - Input
+     - 0 to 10 ns
+     - 10 to 30 ns
+   * - ring_reset_b
+     - 0
+     - 1
+   * - ref_reset_b
+     - 0
+     - 0
+   * - in_req
+     - 0
+     - 0
+   * - out_ack
+     - 0
+     - 0
+
+The reference ring stays in reset for the whole run, because the kit's models have zero
+delays and a free reference ring would be a zero-delay loop. Before it simulates, the test
+reads the block's ports through Yosys and fails if the table leaves out an input, so an
+input added later (a sampler clock, for example) must be given a level in the table.
+
+The test requires the following:
+
+* After 5 ns in reset, the custom ring holds 1100 repeated from stage 0. Stage i is 1 when
+  i mod 4 is 0 or 1 and 0 when it is 2 or 3, and no stage is X or Z.
+* No stage changes from then until the release at 10 ns.
+* For 20 ns after the release, no stage is X or Z at any change of the ring.
+* Every stage toggles at least 20 times in those 20 ns. That is 10 periods, or the
+  specification's floor of 500 MHz, so a stuck ring fails.
+
+In a passing run every stage toggles 48 or 49 times. Run the test alone with
+``make reset-state``, which takes about 1 s. ``make unit`` runs it with the other tests,
+together with the failing cases below, each of which the testbench must fail.
+
+.. list-table:: Failing cases of the reset-state test
+   :header-rows: 1
+
+   * - Case
+     - Fault
+     - Failure
+   * - ``tests/cases/reset_state/open_input.v``
+     - the F input of ring_9 is open
+     - ring[9] is X in reset
+   * - ``tests/cases/reset_state/closed_wrong.v``
+     - ring_0 takes F from ring_1 and R from ring_15
+     - the ring stops after a few firings, ring[0] never toggles
+   * - ``tests/cases/reset_state/sample_clock.v``
+     - an input sample_clk that the table does not name
+     - refused before simulation
+   * - the lost_token fault of ``signoff run``
+     - ring_4 is a fr_strsr_1 reset stage instead of a fr_strss_1 set stage
+     - ring[3] and ring[5] keep their unknown power-up values in reset
+
+Note that the test does not check the order of the stages. A copy in which ring_0 takes F
+from ring_14, past ring_15, still runs and passes.
+
 Reading the taps
 ----------------
 

@@ -27,8 +27,8 @@ ihp-sg13g2: Magic 8.3, netgen, KLayout, ngspice 45, Yosys, OpenROAD, OpenSTA, Ic
 Verilog and Python 3.11 or newer. `FLOW_HOME` must point at the `flow` folder of
 OpenROAD-flow-scripts, which places and routes the block fr_trng, and `PYTHON_EXE` at a
 Python with the klayout module, which runs the kit's KLayout LVS deck in the tests. The
-Python packages (klayout, liberty-parser, sympy, matplotlib, pytest) are installed into
-`.venv` from PyPI.
+Python packages (klayout, liberty-parser, sympy, matplotlib, pytest, cocotb) are installed
+into `.venv` from PyPI.
 
 Sign-off is the command `signoff`, which must be installed on the machine. The project
 configures it in `signoff/fickle_ring.toml`, which includes the locked specification
