@@ -126,7 +126,7 @@ hand it the netlist as you wrote it.
      - the synthesis step copies it instead of running Yosys
    * - PRE_FLOORPLAN_TCL
      - ``before_floorplan.tcl``
-     - checks that every fr_ instance has a Liberty cell, then marks every instance and
+     - checks that every ``fr_`` instance has a Liberty cell, then marks every instance and
        net dont_touch
    * - PRE_PDN_TCL, POST_PDN_TCL
      - ``before_pdn.tcl``, ``after_pdn.tcl``
@@ -172,9 +172,9 @@ cells alone.
 
 The ihp-sg13g2 platform builds its Liberty list from the kit's typical library and
 ADDITIONAL_TYP_LIBS only, and ignores ADDITIONAL_LIBS. The library's Liberty files must
-therefore enter as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, or every fr_ instance is
+therefore enter as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, or every ``fr_`` instance is
 a black box to OpenSTA without an error. ``block/liberty_check.tcl`` stops the flow at
-floorplan when an fr_ instance has no Liberty cell, and you can source it in your own
+floorplan when an ``fr_`` instance has no Liberty cell, and you can source it in your own
 flow:
 
 .. code-block:: tcl
@@ -237,10 +237,10 @@ on an 8-core machine with NUM_CORES = 4: the flow's report, the routed item of
    * - Figure
      - Value
    * - instances of the netlist
-     - 97: 21 fr_ cells, and 76 kit cells (31 inverters, 2 buffers, 16 OR2, 16 A22OI,
+     - 97: 21 ``fr_`` cells, and 76 kit cells (31 inverters, 2 buffers, 16 OR2, 16 A22OI,
        4 NAND2, 4 NOR2, 3 tie cells)
    * - cell area
-     - 1031 um2, of which 448.2 um2 is fr_ cells
+     - 1031 um2, of which 448.2 um2 is ``fr_`` cells
    * - fill cells added
      - 700
    * - die

@@ -5,8 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
 the plan, each hunting one kind of failure (ordinary operation, limits and mode changes,
 budgets). Their figures came from short ngspice runs on schematic approximations and from
 the OpenROAD flow scripts. A second reading of the plan and the specification added the
-cases S1 to S3, and a review of the parts changed after it added R12 to R16, of which R14
-is listed here. The plan was changed for every finding that held, and no limit of the
+cases S1 to S3, and a review of the parts changed after it added R12 to R16. The plan was changed for every finding that held, and no limit of the
 specification was eased.
 
 Findings
@@ -32,14 +31,14 @@ Findings
        of the flow run of 2026-12-22 (:doc:`block`), with its failing cases in
        ``tests/cases/netcompare``
    * - R2
-     - The ihp-sg13g2 platform ignores ADDITIONAL_LIBS, so every fr_ instance would be a
+     - The ihp-sg13g2 platform ignores ADDITIONAL_LIBS, so every ``fr_`` instance would be a
        black box to OpenSTA without an error.
      - serious
      - The Liberty files enter as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the
-       flow stops when an fr_ instance has no Liberty cell.
+       flow stops when an ``fr_`` instance has no Liberty cell.
      - fr_trng takes ``lib/fickle_ring_tt.lib`` and ``lib/fickle_ring_ss.lib`` as
        ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and its floorplan step stops when an
-       fr_ instance has no Liberty cell; ``tests/test_block_liberty.py`` cuts fr_strs_1
+       ``fr_`` instance has no Liberty cell; ``tests/test_block_liberty.py`` cuts fr_strs_1
        from a copy of the Liberty and requires the check to fail
    * - R3
      - As a plain cell the block fails the logic check, because its ring taps never settle.
@@ -142,6 +141,27 @@ Findings
        FIFO and hold in_req and out_ack low before release, and a test will reset after an
        odd number of words.
      - planned with the FIFO
+   * - R12
+     - Lowering in_req before the FIFO reset is itself a two-phase request. From the
+       all-high idle state the first C-element falls, the edge runs down the FIFO and the
+       consumer sees a word that nobody sent. A reset released before the acknowledge
+       delay has settled lets stage 2 fire again.
+     - serious
+     - in_req and out_ack go low only after ``fifo_reset_b`` falls and stay low until it
+       rises, and the reset has a minimum width at ss.
+     - planned with the FIFO testbench, which resets after an odd number of words and at
+       the minimum width (project row S3)
+   * - R13
+     - The plan's CI table summed 8-core wall minutes. Characterisation alone was 80
+       core-minutes and the rest at least 43, so the budget of 120 core-minutes was
+       already passed before the FIFO bench and the two-corner Icarus runs were counted.
+     - serious
+     - The budget is kept per stage in core-minutes and characterisation is trimmed first.
+       CI does not fail on CPU time, because these machines are noisy, and the sum is read
+       at every landing.
+     - stage times printed by ``.ci/run``: 676 s wall and 1743 s CPU (29 core-minutes) in
+       the clean-clone run of 2026-12-22 at 22:45 UTC, of which the ring bench took 260 s
+       at tt and 218 s at ss
    * - R14
      - Fixed tt setup and hold windows in the register model miss violations at ss, where
        the kit's flip-flop setup grows from 112 to 191 ps. An SDF entry that matches no
@@ -156,6 +176,14 @@ Findings
        sample_clk must be given a level when it is added; it annotates no SDF (``make
        unit`` of 2026-12-22). The windows per corner, the SDF check and the early-request
        fault are planned with the FIFO
+   * - R15
+     - A committed CDL view that no rebuild compares can keep an old width after a
+       re-size, and a user's KLayout LVS then fails.
+     - serious
+     - A ``[[rebuilt]]`` entry compares the CDL view, and a test checks the CDL writer
+       against the schematics.
+     - rebuilt item of ``signoff run`` and ``tests/test_cdl.py`` (clean-clone run of
+       2026-12-22 at 22:45 UTC)
 
 Found while drawing and simulating
 ----------------------------------
