@@ -113,8 +113,9 @@ together with the failing cases below, each of which the testbench must fail.
      - ring_4 is a fr_strsr_1 reset stage instead of a fr_strss_1 set stage
      - ring[3] and ring[5] keep their unknown power-up values in reset
 
-Note that the test does not check the order of the stages. A copy in which ring_0 takes F
-from ring_14, past ring_15, still runs and passes.
+Note that the test does not check the order of the stages. In
+``tests/cases/reset_state/skipped_stage.v`` ring_0 takes F from ring_14, past ring_15, and
+the test still passes. The case stays in as a listed miss, which pytest reports as XFAIL.
 
 Reading the taps
 ----------------

@@ -108,3 +108,12 @@ def test_broken_netlist_fails(tmp_path, monkeypatch, capfd, case, reason):
 def test_undriven_input_fails(tmp_path, monkeypatch):
     with pytest.raises(ResetStateError, match="input sample_clk is not in the drive table"):
         run_bench(CASES / "sample_clock.v", tmp_path, monkeypatch)
+
+
+# The bench does not check the order of the stages, so this broken ring passes. The case
+# stays in as a listed miss.
+@pytest.mark.xfail(reason="listed miss: the reset-state test does not check the order of the ring stages",
+                   strict=False)
+def test_skipped_stage_fails(tmp_path, monkeypatch):
+    verdicts = run_bench(CASES / "skipped_stage.v", tmp_path, monkeypatch)
+    assert verdicts["reset_state"][0] == "failure", verdicts

@@ -1,0 +1,154 @@
+// fr_trng with ring_0 taking F from ring_14, so the custom ring skips ring_15
+
+module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, in_req, in_ack, out_req, out_ack);
+  input ring_reset_b;
+  output ring_tap;
+  input ref_reset_b;
+  output ref_tap;
+  input in_req;
+  output in_ack;
+  output out_req;
+  input out_ack;
+
+  // self-timed ring of 16 stages and 8 tokens
+  // While ring_reset_b is low the even stages are set and reset in turn and each odd
+  // stage follows its F input, so the ring holds 1100 repeated.
+  wire [15:0] ring;
+  fr_strss_1 ring_0 (.F(ring[14]), .R(ring[1]), .SET_B(ring_reset_b), .Q(ring[0]));
+  fr_strs_1 ring_1 (.F(ring[0]), .R(ring[2]), .Q(ring[1]));
+  fr_strsr_1 ring_2 (.F(ring[1]), .R(ring[3]), .RESET_B(ring_reset_b), .Q(ring[2]));
+  fr_strs_1 ring_3 (.F(ring[2]), .R(ring[4]), .Q(ring[3]));
+  fr_strss_1 ring_4 (.F(ring[3]), .R(ring[5]), .SET_B(ring_reset_b), .Q(ring[4]));
+  fr_strs_1 ring_5 (.F(ring[4]), .R(ring[6]), .Q(ring[5]));
+  fr_strsr_1 ring_6 (.F(ring[5]), .R(ring[7]), .RESET_B(ring_reset_b), .Q(ring[6]));
+  fr_strs_1 ring_7 (.F(ring[6]), .R(ring[8]), .Q(ring[7]));
+  fr_strss_1 ring_8 (.F(ring[7]), .R(ring[9]), .SET_B(ring_reset_b), .Q(ring[8]));
+  fr_strs_1 ring_9 (.F(ring[8]), .R(ring[10]), .Q(ring[9]));
+  fr_strsr_1 ring_10 (.F(ring[9]), .R(ring[11]), .RESET_B(ring_reset_b), .Q(ring[10]));
+  fr_strs_1 ring_11 (.F(ring[10]), .R(ring[12]), .Q(ring[11]));
+  fr_strss_1 ring_12 (.F(ring[11]), .R(ring[13]), .SET_B(ring_reset_b), .Q(ring[12]));
+  fr_strs_1 ring_13 (.F(ring[12]), .R(ring[14]), .Q(ring[13]));
+  fr_strsr_1 ring_14 (.F(ring[13]), .R(ring[15]), .RESET_B(ring_reset_b), .Q(ring[14]));
+  fr_strs_1 ring_15 (.F(ring[14]), .R(ring[0]), .Q(ring[15]));
+
+  // ring tap
+  wire tap_b;
+  sg13g2_inv_1 tap_inv (.A(ring[0]), .Y(tap_b));
+  sg13g2_buf_1 tap_buf (.A(tap_b), .X(ring_tap));
+
+  // reference ring of sg13g2_stdcell C-elements
+  // Each stage is the majority Q = F.rb + Q.(F + rb) with rb = not R, as an A22OI of F, Q, rb
+  // and OR2(rb, Q), then an inverter. This was the fastest of seven stdcell forms at tt. The
+  // set stages take ref_reset_b in a NAND2 and the reset stages take its inverse in a NOR2
+  // in place of the inverter, so ref_reset_b low holds the same 1100 pattern as the custom ring.
+  wire [15:0] reference, reference_rb, reference_or, reference_b;
+  wire reference_reset;
+  sg13g2_inv_1 ref_reset_inv (.A(ref_reset_b), .Y(reference_reset));
+
+  sg13g2_inv_1 ref_0_r (.A(reference[1]), .Y(reference_rb[0]));
+  sg13g2_or2_1 ref_0_or (.A(reference_rb[0]), .B(reference[0]), .X(reference_or[0]));
+  sg13g2_a22oi_1 ref_0_majority (.A1(reference[15]), .A2(reference_or[0]), .B1(reference[0]), .B2(reference_rb[0]), .Y(reference_b[0]));
+  sg13g2_nand2_1 ref_0_q (.A(reference_b[0]), .B(ref_reset_b), .Y(reference[0]));
+
+  sg13g2_inv_1 ref_1_r (.A(reference[2]), .Y(reference_rb[1]));
+  sg13g2_or2_1 ref_1_or (.A(reference_rb[1]), .B(reference[1]), .X(reference_or[1]));
+  sg13g2_a22oi_1 ref_1_majority (.A1(reference[0]), .A2(reference_or[1]), .B1(reference[1]), .B2(reference_rb[1]), .Y(reference_b[1]));
+  sg13g2_inv_1 ref_1_q (.A(reference_b[1]), .Y(reference[1]));
+
+  sg13g2_inv_1 ref_2_r (.A(reference[3]), .Y(reference_rb[2]));
+  sg13g2_or2_1 ref_2_or (.A(reference_rb[2]), .B(reference[2]), .X(reference_or[2]));
+  sg13g2_a22oi_1 ref_2_majority (.A1(reference[1]), .A2(reference_or[2]), .B1(reference[2]), .B2(reference_rb[2]), .Y(reference_b[2]));
+  sg13g2_nor2_1 ref_2_q (.A(reference_reset), .B(reference_b[2]), .Y(reference[2]));
+
+  sg13g2_inv_1 ref_3_r (.A(reference[4]), .Y(reference_rb[3]));
+  sg13g2_or2_1 ref_3_or (.A(reference_rb[3]), .B(reference[3]), .X(reference_or[3]));
+  sg13g2_a22oi_1 ref_3_majority (.A1(reference[2]), .A2(reference_or[3]), .B1(reference[3]), .B2(reference_rb[3]), .Y(reference_b[3]));
+  sg13g2_inv_1 ref_3_q (.A(reference_b[3]), .Y(reference[3]));
+
+  sg13g2_inv_1 ref_4_r (.A(reference[5]), .Y(reference_rb[4]));
+  sg13g2_or2_1 ref_4_or (.A(reference_rb[4]), .B(reference[4]), .X(reference_or[4]));
+  sg13g2_a22oi_1 ref_4_majority (.A1(reference[3]), .A2(reference_or[4]), .B1(reference[4]), .B2(reference_rb[4]), .Y(reference_b[4]));
+  sg13g2_nand2_1 ref_4_q (.A(reference_b[4]), .B(ref_reset_b), .Y(reference[4]));
+
+  sg13g2_inv_1 ref_5_r (.A(reference[6]), .Y(reference_rb[5]));
+  sg13g2_or2_1 ref_5_or (.A(reference_rb[5]), .B(reference[5]), .X(reference_or[5]));
+  sg13g2_a22oi_1 ref_5_majority (.A1(reference[4]), .A2(reference_or[5]), .B1(reference[5]), .B2(reference_rb[5]), .Y(reference_b[5]));
+  sg13g2_inv_1 ref_5_q (.A(reference_b[5]), .Y(reference[5]));
+
+  sg13g2_inv_1 ref_6_r (.A(reference[7]), .Y(reference_rb[6]));
+  sg13g2_or2_1 ref_6_or (.A(reference_rb[6]), .B(reference[6]), .X(reference_or[6]));
+  sg13g2_a22oi_1 ref_6_majority (.A1(reference[5]), .A2(reference_or[6]), .B1(reference[6]), .B2(reference_rb[6]), .Y(reference_b[6]));
+  sg13g2_nor2_1 ref_6_q (.A(reference_reset), .B(reference_b[6]), .Y(reference[6]));
+
+  sg13g2_inv_1 ref_7_r (.A(reference[8]), .Y(reference_rb[7]));
+  sg13g2_or2_1 ref_7_or (.A(reference_rb[7]), .B(reference[7]), .X(reference_or[7]));
+  sg13g2_a22oi_1 ref_7_majority (.A1(reference[6]), .A2(reference_or[7]), .B1(reference[7]), .B2(reference_rb[7]), .Y(reference_b[7]));
+  sg13g2_inv_1 ref_7_q (.A(reference_b[7]), .Y(reference[7]));
+
+  sg13g2_inv_1 ref_8_r (.A(reference[9]), .Y(reference_rb[8]));
+  sg13g2_or2_1 ref_8_or (.A(reference_rb[8]), .B(reference[8]), .X(reference_or[8]));
+  sg13g2_a22oi_1 ref_8_majority (.A1(reference[7]), .A2(reference_or[8]), .B1(reference[8]), .B2(reference_rb[8]), .Y(reference_b[8]));
+  sg13g2_nand2_1 ref_8_q (.A(reference_b[8]), .B(ref_reset_b), .Y(reference[8]));
+
+  sg13g2_inv_1 ref_9_r (.A(reference[10]), .Y(reference_rb[9]));
+  sg13g2_or2_1 ref_9_or (.A(reference_rb[9]), .B(reference[9]), .X(reference_or[9]));
+  sg13g2_a22oi_1 ref_9_majority (.A1(reference[8]), .A2(reference_or[9]), .B1(reference[9]), .B2(reference_rb[9]), .Y(reference_b[9]));
+  sg13g2_inv_1 ref_9_q (.A(reference_b[9]), .Y(reference[9]));
+
+  sg13g2_inv_1 ref_10_r (.A(reference[11]), .Y(reference_rb[10]));
+  sg13g2_or2_1 ref_10_or (.A(reference_rb[10]), .B(reference[10]), .X(reference_or[10]));
+  sg13g2_a22oi_1 ref_10_majority (.A1(reference[9]), .A2(reference_or[10]), .B1(reference[10]), .B2(reference_rb[10]), .Y(reference_b[10]));
+  sg13g2_nor2_1 ref_10_q (.A(reference_reset), .B(reference_b[10]), .Y(reference[10]));
+
+  sg13g2_inv_1 ref_11_r (.A(reference[12]), .Y(reference_rb[11]));
+  sg13g2_or2_1 ref_11_or (.A(reference_rb[11]), .B(reference[11]), .X(reference_or[11]));
+  sg13g2_a22oi_1 ref_11_majority (.A1(reference[10]), .A2(reference_or[11]), .B1(reference[11]), .B2(reference_rb[11]), .Y(reference_b[11]));
+  sg13g2_inv_1 ref_11_q (.A(reference_b[11]), .Y(reference[11]));
+
+  sg13g2_inv_1 ref_12_r (.A(reference[13]), .Y(reference_rb[12]));
+  sg13g2_or2_1 ref_12_or (.A(reference_rb[12]), .B(reference[12]), .X(reference_or[12]));
+  sg13g2_a22oi_1 ref_12_majority (.A1(reference[11]), .A2(reference_or[12]), .B1(reference[12]), .B2(reference_rb[12]), .Y(reference_b[12]));
+  sg13g2_nand2_1 ref_12_q (.A(reference_b[12]), .B(ref_reset_b), .Y(reference[12]));
+
+  sg13g2_inv_1 ref_13_r (.A(reference[14]), .Y(reference_rb[13]));
+  sg13g2_or2_1 ref_13_or (.A(reference_rb[13]), .B(reference[13]), .X(reference_or[13]));
+  sg13g2_a22oi_1 ref_13_majority (.A1(reference[12]), .A2(reference_or[13]), .B1(reference[13]), .B2(reference_rb[13]), .Y(reference_b[13]));
+  sg13g2_inv_1 ref_13_q (.A(reference_b[13]), .Y(reference[13]));
+
+  sg13g2_inv_1 ref_14_r (.A(reference[15]), .Y(reference_rb[14]));
+  sg13g2_or2_1 ref_14_or (.A(reference_rb[14]), .B(reference[14]), .X(reference_or[14]));
+  sg13g2_a22oi_1 ref_14_majority (.A1(reference[13]), .A2(reference_or[14]), .B1(reference[14]), .B2(reference_rb[14]), .Y(reference_b[14]));
+  sg13g2_nor2_1 ref_14_q (.A(reference_reset), .B(reference_b[14]), .Y(reference[14]));
+
+  sg13g2_inv_1 ref_15_r (.A(reference[0]), .Y(reference_rb[15]));
+  sg13g2_or2_1 ref_15_or (.A(reference_rb[15]), .B(reference[15]), .X(reference_or[15]));
+  sg13g2_a22oi_1 ref_15_majority (.A1(reference[14]), .A2(reference_or[15]), .B1(reference[15]), .B2(reference_rb[15]), .Y(reference_b[15]));
+  sg13g2_inv_1 ref_15_q (.A(reference_b[15]), .Y(reference[15]));
+
+  // reference ring tap
+  wire ref_tap_b;
+  sg13g2_inv_1 ref_tap_inv (.A(reference[0]), .Y(ref_tap_b));
+  sg13g2_buf_1 ref_tap_buf (.A(ref_tap_b), .X(ref_tap));
+
+  // four-stage Muller pipeline control
+  // The handshake is two-phase. There is no data path and no reset yet.
+  wire [2:1] stage;
+  wire [3:0] ack_b;
+  sg13g2_inv_1 pipe_ack_inv_0 (.A(stage[1]), .Y(ack_b[0]));
+  sg13g2_inv_1 pipe_ack_inv_1 (.A(stage[2]), .Y(ack_b[1]));
+  sg13g2_inv_1 pipe_ack_inv_2 (.A(out_req), .Y(ack_b[2]));
+  sg13g2_inv_1 pipe_ack_inv_3 (.A(out_ack), .Y(ack_b[3]));
+  fr_c2_1 pipe_0 (.A(in_req), .B(ack_b[0]), .Q(in_ack));
+  fr_c2_1 pipe_1 (.A(in_ack), .B(ack_b[1]), .Q(stage[1]));
+  fr_c2_1 pipe_2 (.A(stage[1]), .B(ack_b[2]), .Q(stage[2]));
+  fr_c2_1 pipe_3 (.A(stage[2]), .B(ack_b[3]), .Q(out_req));
+
+  // spare cells
+  // Each input has its own tie cell. The spares see both C-element inputs low and hold Q
+  // low, and RESET_B is tied high, which leaves reset inactive.
+  wire spare_c2r_a, spare_c2r_b, spare_c2r_reset_b;
+  sg13g2_tielo spare_tie_c2r_a (.L_LO(spare_c2r_a));
+  sg13g2_tielo spare_tie_c2r_b (.L_LO(spare_c2r_b));
+  sg13g2_tiehi spare_tie_c2r_reset_b (.L_HI(spare_c2r_reset_b));
+  fr_c2r_1 spare_c2r (.A(spare_c2r_a), .B(spare_c2r_b), .RESET_B(spare_c2r_reset_b), .Q());
+endmodule
