@@ -6,16 +6,16 @@ SITES = 14
 PINS = {"F": "input", "R": "input", "RESET_B": "input", "Q": "output"}
 
 # transistor widths in um, the two-finger devices per finger
-# The reset device slows the pull-down of X, so the output inverter is wider than in
-# fr_strs_1 to keep the F and R delays of the ring stage.
+# Sizes from the ring sizing study, as in fr_strs_1 except that the control stage limits
+# the R inverter PMOS to 1.0 um and the output NMOS keeps the ratio of the old sizes.
 RESET_N = 0.96
 RESET_P = 0.3
-INPUT_N = 0.60
-INPUT_P = 0.90
-NETWORK_N = 0.73
-NETWORK_P = 1.01
-OUTPUT_N = 0.4
-OUTPUT_P = 0.72
+INPUT_N = 0.96
+INPUT_P = 1.0
+NETWORK_N = 0.62
+NETWORK_P = 0.86
+OUTPUT_N = 0.51
+OUTPUT_P = 0.90
 
 
 def build(template):

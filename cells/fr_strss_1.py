@@ -6,16 +6,17 @@ SITES = 14
 PINS = {"F": "input", "R": "input", "SET_B": "input", "Q": "output"}
 
 # transistor widths in um, the two-finger devices per finger
-# The set device slows the pull-down of Q, so the output inverter is wider than in
-# fr_strs_1 to keep the F and R delays of the ring stage.
+# Sizes from the ring sizing study, as in fr_strs_1 except that the control stage limits
+# the R inverter PMOS to 1.0 um. The set NMOS in series slows the fall of Q, so the output
+# NMOS is as wide as in fr_strs_1 and the PMOS narrower.
 SET_N = 0.96
 SET_P = 0.3
-INPUT_N = 0.60
-INPUT_P = 0.90
-NETWORK_N = 0.73
-NETWORK_P = 1.01
-OUTPUT_N = 0.5
-OUTPUT_P = 0.545
+INPUT_N = 0.96
+INPUT_P = 1.0
+NETWORK_N = 0.62
+NETWORK_P = 0.86
+OUTPUT_N = 0.58
+OUTPUT_P = 0.655
 
 
 def build(template):

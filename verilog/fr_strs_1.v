@@ -32,8 +32,8 @@ module fr_strs_1 (Q, F, R);
 
     specify
         // cell_rise and cell_fall at index_1[1] and index_2[1], 0.0966 ns input slew and 0.0234 pF load
-        (F => Q) = (0.166143, 0.164664);
-        (R -=> Q) = (0.216017, 0.206844);
+        (F => Q) = (0.131103, 0.142626);
+        (R -=> Q) = (0.167511, 0.169585);
     endspecify
 
 endmodule
