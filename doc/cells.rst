@@ -96,9 +96,9 @@ width marked (2) is drawn as two fingers.
      - none
      - 12
    * - fr_strs_1
-     - 0.60 / 0.90
-     - 0.73 / 1.01
-     - 0.60 / 0.92
+     - 0.92 / 1.24
+     - 0.62 / 0.86
+     - 1.16 (2) / 1.80 (2)
      - none
      - 14
    * - fr_c2r_1
@@ -108,15 +108,15 @@ width marked (2) is drawn as two fingers.
      - 0.96 / 0.30
      - 14
    * - fr_strsr_1
-     - 0.60 / 0.90
-     - 0.73 / 1.01
-     - 0.80 (2) / 1.44 (2)
+     - 0.96 / 1.00
+     - 0.62 / 0.86
+     - 1.02 (2) / 1.80 (2)
      - 1.92 (2) / 0.30
      - 16
    * - fr_strss_1
-     - 0.60 / 0.90
-     - 0.73 / 1.01
-     - 0.80 (2) / 1.09 (2)
+     - 0.96 / 1.00
+     - 0.62 / 0.86
+     - 1.16 (2) / 1.31 (2)
      - 1.92 (2) / 0.30
      - 16
 
@@ -147,9 +147,11 @@ without a wider cell. The ratios come from the balance bench of ``signoff run`` 
 The balance costs no area. It costs fall delay: at 96.6 ps input slew and 23.4 fF the A to
 Q fall delay grew from 167.7 ps to 183.9 ps, and at the middle grid point from 328.8 ps to
 368.7 ps, while the rise delay stayed within 2 ps (tt Liberty of the first estimate and the
-present one, both from ``make liberty`` on 2026-12-22). fr_strs_1 has wider networks
-because the ring's period is set at ss by the slowest pair of neighbouring stages, and its
-sizes will be set by the ring sizing study.
+present one, both from ``make liberty`` on 2026-12-22). The ring stages are sized for the
+ring's frequency instead, by the ring sizing study (:doc:`ring`). Their R inverters are as
+wide as one finger allows, because the R inverter sits in every reverse path of the ring,
+their networks are narrower than fr_c2_1's first ones, and fr_strs_1 has an output
+inverter of two fingers.
 
 Area
 ----
@@ -169,9 +171,9 @@ lvs figures ``CELL.area_um2`` of ``signoff run signoff/fickle_ring.toml`` on 202
      - 4.32
      - 16.33
    * - fr_strs_1
-     - 11
-     - 5.28
-     - 19.96
+     - 12
+     - 5.76
+     - 21.77
    * - fr_c2r_1
      - 11
      - 5.28
@@ -192,11 +194,10 @@ Delays in the ring
 ------------------
 
 The ring's period is four stage firings, each an R inverter and a C-element, so the F to
-Q and R to Q delays of the ring stages matter. The set and reset stages carry a series
-device in one path, so their output inverters are wider. The table gives the delays at
-the second grid point (input slew 96.6 ps, load 23.4 fF) from ``lib/fickle_ring_tt.lib``
-and ``lib/fickle_ring_ss.lib`` of the ``make liberty`` run of 2026-12-22, rise / fall of Q
-in ps.
+Q and R to Q delays of the ring stages matter. The table gives the delays at the second
+grid point (input slew 96.6 ps, load 23.4 fF) from ``lib/fickle_ring_tt.lib`` and
+``lib/fickle_ring_ss.lib`` of the ``make liberty`` run of 2026-12-22 after the re-sizing,
+rise / fall of Q in ps.
 
 .. list-table::
    :header-rows: 1
@@ -207,26 +208,26 @@ in ps.
      - F to Q, ss
      - R to Q, ss
    * - fr_strs_1
-     - 166.1 / 164.7
-     - 216.0 / 206.8
-     - 247.5 / 252.0
-     - 319.4 / 314.4
+     - 131.1 / 142.6
+     - 167.5 / 169.6
+     - 191.1 / 211.5
+     - 246.2 / 253.3
    * - fr_strsr_1
-     - 152.8 / 157.6
-     - 199.5 / 199.3
-     - 226.1 / 239.3
-     - 295.2 / 301.7
+     - 147.3 / 153.6
+     - 189.3 / 178.5
+     - 217.3 / 229.8
+     - 280.6 / 269.3
    * - fr_strss_1
-     - 159.8 / 159.9
-     - 209.1 / 203.6
-     - 237.4 / 242.4
-     - 309.4 / 307.2
+     - 151.2 / 159.6
+     - 195.5 / 186.5
+     - 223.2 / 239.9
+     - 288.9 / 281.4
 
-In a deck of 100 ps ramps into 10 fF, run on the extracted cells on 2026-12-22, the set
-and reset stages were within 1 percent of fr_strs_1 on every arc at both corners. At 23.4 fF their wider output inverters make them
-up to 9 percent faster. The control arcs are slow on the edge that the weak control PMOS
-makes (RESET_B to Q fall, 353 ps at tt, SET_B to Q rise, 379 ps), which matters only at
-the release of a reset.
+The set and reset stages are 5 to 17 percent slower than fr_strs_1 at tt and this load, because
+their control stage limits the R inverter PMOS to 1.0 um and their output inverters fit
+the same two fingers beside the series device. The control arcs are slow on the edge that
+the weak control PMOS makes (RESET_B to Q fall, 328 ps at tt, SET_B to Q rise, 381 ps),
+which matters only at the release of a reset.
 
 fr_c2r_1 keeps fr_c2_1's sizes, and its single-finger series NMOS makes it slower: A to Q
 is 194.2 ps rising and 189.6 ps falling at tt, against 171.8 ps and 183.9 ps for fr_c2_1.

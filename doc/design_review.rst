@@ -80,8 +80,8 @@ Findings
      - The floor is 500 MHz, the ring stages are sized for speed at ss, taps hang behind
        minimum inverters, and 6 against 8 tokens is studied.
      - ring bench of ``signoff run`` (2026-12-22): the extracted custom ring runs at
-       995.6 MHz at ss and 1604.1 MHz at tt (:doc:`ring`); the ring sizing study and the
-       token count study are planned in a later step
+       1142.2 MHz at ss and 1828.9 MHz at tt after the re-sizing from the ring sizing
+       study, against 995.6 MHz and 1604.1 MHz before it (:doc:`ring`)
    * - R8
      - Removing an acknowledge delay cannot fail the FIFO test, because the next register's
        data still changes long after its clock edge.
@@ -240,5 +240,7 @@ Found while drawing and simulating
        times the first periods reads high.
      - serious
      - The ring bench waits 32 periods and measures 16, a multiple of the pattern. The
-       token count and the stage sizes that keep even spacing are part of the ring sizing
-       study.
+       ring sizing study found that a wider R inverter keeps the tokens evenly spaced, but
+       those sizes need wider cells than the layout generator draws. The re-sized ring
+       still locks into groups, with a longest period 1.28 times the shortest instead of
+       1.37.

@@ -44,6 +44,170 @@ ring runs freely. The ring bench holds both resets low for 1 ns. The two resets 
 separate, so you can run either ring alone, and a ring that you do not use should stay in
 reset, because a free-running ring draws current all the time.
 
+Reading the taps
+----------------
+
+Stage 0 of each ring drives its tap through a sg13g2_inv_1 and a sg13g2_buf_1, so the tap
+loads the ring by one minimum inverter input. The tap is the inverse of stage 0. A period
+of the ring is four firings, in which every stage rises once and falls once, so every
+stage and the tap toggle at the ring's frequency. Measure the frequency between rising
+edges of a tap.
+
+Frequencies after extraction
+----------------------------
+
+The ring bench (``benches/ring.sp``) releases both resets at 1 ns and times each tap over
+16 periods after 32 periods of settling. It runs on the netlist that ``signoff extract``
+writes for the routed block, with Magic's coupling capacitance, at the specification's
+corners. ``ring_speedup`` is the custom frequency over the reference frequency.
+
+.. list-table:: Ring bench, ``signoff run`` of 2026-12-22 after the re-sizing, beside the clean-clone ``.ci/run`` of 22:45 UTC before it
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - Limit
+   * - custom ring, ``custom_mhz``
+     - 1604.1 MHz
+     - 1828.9 MHz
+     - 995.6 MHz
+     - 1142.2 MHz
+     - at least 500 MHz (goal 2500 MHz at tt)
+   * - reference ring, ``reference_mhz``
+     - 998.0 MHz
+     - 1003.8 MHz
+     - 619.7 MHz
+     - 623.5 MHz
+     - at least 100 MHz
+   * - speedup
+     - 1.607
+     - 1.822
+     - 1.607
+     - 1.832
+     - at least 1.0 at tt (goal 2.0)
+
+Every limit holds at its corners, and the two goals, which are stretch rows, are missed.
+The re-sizing of the ring stages (see below) made the custom ring 14.0 percent faster at tt
+and 14.7 percent faster at ss. The reference ring moved by under 1 percent, because the
+block was placed and routed again around the wider fr_strs_1. Note that the custom ring
+keeps its lead at ss, where both rings slow by about the same factor.
+
+The bench's time step is capped at 10 ps. Before the re-sizing, the same tt run capped at
+1 ps gave 1608.1 MHz for the custom ring and 999.9 MHz for the reference ring, so the 10 ps
+figures were 0.25 and 0.20 percent low. The check was not repeated after the re-sizing. That check took 2170 s of CPU, against about 250 s at 10 ps.
+
+One ring bench run took 260 s of ngspice analysis at tt and 218 s at ss, on one thread
+each, in the clean-clone run before the re-sizing, whose total was 676 s wall and 1743 s
+CPU. ``make check`` prints these times after the sign-off run. The extracted block holds
+about 6000 coupling capacitors, and with ngspice's default
+sparse solver a run spent 81 percent of its time factoring the matrix. The sign-off
+configuration therefore selects KLU, which took a 1.5 ns run from 77 s to 13 s of CPU.
+
+Settling after release
+----------------------
+
+.. figure:: ring_release.png
+   :width: 100%
+
+   Both taps at tt after release, and each ring's period in turn, after the re-sizing.
+   Made by ``benches/studies/ring_waveforms.py`` from the ring bench deck of the
+   ``signoff run`` of 2026-12-22 after the re-sizing.
+
+The reference ring settles within a few periods to within 1 percent of 996 ps. The custom
+ring does not settle to even spacing. After about 16 periods it locks into a pattern of
+three periods of 511 ps and one of 653 ps, in which the tokens travel in groups. Its mean
+frequency falls from 1846.0 MHz over periods 5 to 20 to 1828.9 MHz in the locked pattern,
+which is why the bench waits 32 periods and measures 16, a multiple of the pattern's
+length. The bench uses the same counts at ss. Before the re-sizing the pattern was three
+periods of 571 ps and one of 782 ps. The sizing study below found sizes that keep the
+tokens evenly spaced, but they need wider cells than the layout generator draws today.
+
+A second estimate from Liberty
+------------------------------
+
+``python -m fickle_ring.ringestimate`` estimates the custom ring's frequency at tt by hand
+from the project's tt Liberty, and ``make check`` compares it with the bench. Each ring
+net's load is the Liberty capacitance of the input pins on it plus the net's routed wire
+capacitance from the flow's SPEF (8.5 to 12.7 fF after the re-sizing). A stage fires when both its F and its R
+have moved, so each firing takes the slower of the F-to-Q and R-to-Q arcs at that load,
+with the input slews of the neighbouring stages' outputs. The R arc, which includes the
+stage's inverter, is the slower one at every firing. The period is four mean firings.
+
+.. list-table:: Estimate against the bench at tt, ``signoff run`` of 2026-12-22 before and after the re-sizing
+   :header-rows: 1
+
+   * - Sizes
+     - Mean firing
+     - Estimate
+     - Bench
+     - Bench over estimate
+   * - before
+     - 148.0 ps
+     - 1688.6 MHz
+     - 1604.1 MHz
+     - 0.950
+   * - after
+     - 128.2 ps
+     - 1949.3 MHz
+     - 1828.9 MHz
+     - 0.938
+
+The estimate is 5 to 6 percent fast. Liberty times each arc with the other input long
+settled, while in the ring F and R of a stage move close together, which is known to slow
+a C-element, so an estimate from single arcs is expected to be fast. The comparison fails
+outside 1 +- 0.25, so a factor of 2 either way is caught
+(``tests/test_ringestimate.py``).
+
+Choosing the reference stage
+----------------------------
+
+The comparison is fair only if the reference stage is the fastest that the kit's gates
+allow. ``benches/studies/reference_forms.py`` builds the whole 16-stage reference ring in
+seven forms, with set and reset stages, 2 fF on every ring net and the same tap, and
+times it before layout. Its report is ``benches/studies/reference_forms.txt``.
+
+.. list-table:: Reference ring forms before layout (run of 2026-12-22, 10 ps step)
+   :header-rows: 1
+
+   * - Form
+     - tt
+     - ss
+     - Cells a stage
+   * - a22oi_rq: A22OI(F, OR2(rb, Q), Q, rb), inverter (built)
+     - 1044.7 MHz
+     - 658.6 MHz
+     - 4
+   * - a22oi: A22OI(F, rb, Q, OR2(F, rb)), inverter
+     - 980.0 MHz
+     - 619.3 MHz
+     - 4
+   * - a22oi_fq: A22OI(rb, OR2(F, Q), Q, F), inverter
+     - 950.8 MHz
+     - 597.9 MHz
+     - 4
+   * - nand_o21ai: NAND2(NAND2(F, rb), O21AI(F, rb, Q))
+     - 947.4 MHz
+     - 598.9 MHz
+     - 4
+   * - majority: NAND3 of three NAND2
+     - 933.0 MHz
+     - 580.8 MHz
+     - 5
+   * - nand_o21ai_swap: as nand_o21ai, NAND2 inputs exchanged
+     - 926.2 MHz
+     - 588.8 MHz
+     - 4
+   * - nor_a21oi: NOR2(A21OI(F, rb, Q), NOR2(F, rb))
+     - 877.2 MHz
+     - 561.4 MHz
+     - 4
+
+The cell counts include the R inverter. The NAND-NAND majority is 11 percent slower than
+the built form, and the NAND2 with O21AI form 9 percent slower.
+
 Testing the reset state
 -----------------------
 
@@ -116,150 +280,3 @@ together with the failing cases below, each of which the testbench must fail.
 Note that the test does not check the order of the stages. In
 ``tests/cases/reset_state/skipped_stage.v`` ring_0 takes F from ring_14, past ring_15, and
 the test still passes. The case stays in as a listed miss, which pytest reports as XFAIL.
-
-Reading the taps
-----------------
-
-Stage 0 of each ring drives its tap through a sg13g2_inv_1 and a sg13g2_buf_1, so the tap
-loads the ring by one minimum inverter input. The tap is the inverse of stage 0. A period
-of the ring is four firings, in which every stage rises once and falls once, so every
-stage and the tap toggle at the ring's frequency. Measure the frequency between rising
-edges of a tap.
-
-Frequencies after extraction
-----------------------------
-
-The ring bench (``benches/ring.sp``) releases both resets at 1 ns and times each tap over
-16 periods after 32 periods of settling. It runs on the netlist that ``signoff extract``
-writes for the routed block, with Magic's coupling capacitance, at the specification's
-corners. ``ring_speedup`` is the custom frequency over the reference frequency.
-
-.. list-table:: Ring bench, ``signoff run`` in the clean-clone ``.ci/run`` of 2026-12-22 at 22:45 UTC
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - Limit
-     - Goal
-   * - custom ring, ``custom_mhz``
-     - 1604.1 MHz
-     - 995.6 MHz
-     - at least 500 MHz
-     - 2500 MHz at tt, missed
-   * - reference ring, ``reference_mhz``
-     - 998.0 MHz
-     - 619.7 MHz
-     - at least 100 MHz
-     -
-   * - speedup
-     - 1.607
-     - 1.607
-     - at least 1.0 at tt
-     - 2.0, missed
-
-Every limit holds at its corners. The two goals are stretch rows. Note that the custom ring
-keeps its lead over the stdcell ring at ss, where both slow by the same factor of 1.61.
-
-The bench's time step is capped at 10 ps. The same tt run capped at 1 ps gave 1608.1 MHz
-for the custom ring and 999.9 MHz for the reference ring, so the 10 ps figures are 0.25
-and 0.20 percent low. That check took 2170 s of CPU, against about 250 s at 10 ps.
-
-One ring bench run took 260 s of ngspice analysis at tt and 218 s at ss, on one thread
-each, in the same run, whose total was 676 s wall and 1743 s CPU. ``make check`` prints these times after the sign-off
-run. The extracted block holds about 6000 coupling capacitors, and with ngspice's default
-sparse solver a run spent 81 percent of its time factoring the matrix. The sign-off
-configuration therefore selects KLU, which took a 1.5 ns run from 77 s to 13 s of CPU.
-
-Settling after release
-----------------------
-
-.. figure:: ring_release.png
-   :width: 100%
-
-   Both taps at tt after release, and each ring's period in turn. Made by
-   ``benches/studies/ring_waveforms.py`` from the ring bench deck of the ``signoff run``
-   of 2026-12-22.
-
-The reference ring settles within a few periods to within 1 percent of 1002 ps. The
-custom ring does not settle to even spacing. After about 16 periods it locks into a
-pattern of three periods of 571 ps and one of 782 ps, in which the tokens travel in
-groups. Its mean frequency falls from 1624.8 MHz over periods 5 to 20 to 1604.1 MHz in the
-locked pattern, which is why the bench waits 32 periods and measures 16, a multiple of the
-pattern's length. The bench uses the same counts at ss. The token count and the stage
-sizes that would keep the tokens evenly spaced belong to the ring sizing study.
-
-A second estimate from Liberty
-------------------------------
-
-``python -m fickle_ring.ringestimate`` estimates the custom ring's frequency at tt by hand
-from the project's tt Liberty, and ``make check`` compares it with the bench. Each ring
-net's load is the Liberty capacitance of the input pins on it plus the net's routed wire
-capacitance from the flow's SPEF (7.7 to 12.3 fF). A stage fires when both its F and its R
-have moved, so each firing takes the slower of the F-to-Q and R-to-Q arcs at that load,
-with the input slews of the neighbouring stages' outputs. The R arc, which includes the
-stage's inverter, is the slower one at every firing. The period is four mean firings.
-
-.. list-table:: Estimate against the bench at tt
-   :header-rows: 1
-
-   * - Mean firing
-     - Estimate
-     - Bench
-     - Bench over estimate
-   * - 148.0 ps
-     - 1688.6 MHz
-     - 1604.1 MHz
-     - 0.950
-
-The estimate is 5 percent fast. Liberty times each arc with the other input long settled,
-while in the ring F and R of a stage move close together, which is known to slow a
-C-element, so an estimate from single arcs is expected to be fast. The comparison fails outside 1 +- 0.25, so a factor of 2 either way is caught
-(``tests/test_ringestimate.py``).
-
-Choosing the reference stage
-----------------------------
-
-The comparison is fair only if the reference stage is the fastest that the kit's gates
-allow. ``benches/studies/reference_forms.py`` builds the whole 16-stage reference ring in
-seven forms, with set and reset stages, 2 fF on every ring net and the same tap, and
-times it before layout. Its report is ``benches/studies/reference_forms.txt``.
-
-.. list-table:: Reference ring forms before layout (run of 2026-12-22, 10 ps step)
-   :header-rows: 1
-
-   * - Form
-     - tt
-     - ss
-     - Cells a stage
-   * - a22oi_rq: A22OI(F, OR2(rb, Q), Q, rb), inverter (built)
-     - 1044.7 MHz
-     - 658.6 MHz
-     - 4
-   * - a22oi: A22OI(F, rb, Q, OR2(F, rb)), inverter
-     - 980.0 MHz
-     - 619.3 MHz
-     - 4
-   * - a22oi_fq: A22OI(rb, OR2(F, Q), Q, F), inverter
-     - 950.8 MHz
-     - 597.9 MHz
-     - 4
-   * - nand_o21ai: NAND2(NAND2(F, rb), O21AI(F, rb, Q))
-     - 947.4 MHz
-     - 598.9 MHz
-     - 4
-   * - majority: NAND3 of three NAND2
-     - 933.0 MHz
-     - 580.8 MHz
-     - 5
-   * - nand_o21ai_swap: as nand_o21ai, NAND2 inputs exchanged
-     - 926.2 MHz
-     - 588.8 MHz
-     - 4
-   * - nor_a21oi: NOR2(A21OI(F, rb, Q), NOR2(F, rb))
-     - 877.2 MHz
-     - 561.4 MHz
-     - 4
-
-The cell counts include the R inverter. The NAND-NAND majority is 11 percent slower than
-the built form, and the NAND2 with O21AI form 9 percent slower.
