@@ -24,7 +24,7 @@ def build(template):
                          NETWORK_N, NETWORK_P, OUTPUT_N, OUTPUT_P, reset=True)
 
     # jumpers for s and X over the core
-    celement.jumper(cell, [control["inner"], core["s"]], celement.N_JUMPER)
+    celement.jumper(cell, [*control["inner"], core["s"]], celement.N_JUMPER)
     x = celement.landing(cell, core["cuts"][4], celement.P_JUMPER)
     celement.jumper(cell, [control["parallel"], x], celement.P_JUMPER)
 

@@ -191,48 +191,68 @@ def draw(cell, x0, wn, wp, wn_out, wp_out, reset=False, output=True):
 # input inverter of the ring stages, R to its inverse
 IN_N_BOTTOM = 0.48
 IN_P_TOP = 3.30
+# Above this top the first source contact comes within the Metal1 space (M1.b) of the input pad.
+IN_N_TOP_MAX = 1.40
 
 
-def input_inverter(cell, x0, wn, wp):
-    """Draw an inverter with Activ from x0 whose gate contact sits left of the gate.
+def inverter_pair(cell, source, n_cut, p_cut, shared=False):
+    """Draw the gates, contacts and wiring of a two-finger inverter on Activ drawn by the caller.
 
-    Returns the pin pad of its input and the drain column of its output.
+    The columns are source, drain and source from the contact at x = source, with the input
+    contact left of the first gate and the gates joined above the PMOS. With shared, the
+    first NMOS source contact belongs to the caller.
     """
-    if not (0.3 <= wn <= r(N_TOP_MAX - IN_N_BOTTOM)):
-        raise ValueError(f"{cell.name}: input NMOS width {wn} outside 0.3 to {r(N_TOP_MAX - IN_N_BOTTOM)}")
-    if not (0.4 <= wp <= r(IN_P_TOP - P_BOTTOM)):
-        raise ValueError(f"{cell.name}: input PMOS width {wp} outside 0.4 to {r(IN_P_TOP - P_BOTTOM)}")
     paint = cell.paint
     rail = cell.template["rail"]["width"] / 2
-    source = r(x0 + CUT_IN_ACTIV)
-    gate = r(source + CUT + CUT_TO_GATE)
-    drain = r(gate + GATE + CUT_TO_GATE)
-    right = r(drain + CUT + CUT_IN_ACTIV)
-    n_top = r(IN_N_BOTTOM + wn)
-    p_bottom = r(IN_P_TOP - wp)
+    drain = r(source + PITCH)
+    second = r(drain + PITCH)
+    gates = [r(x + CUT + CUT_TO_GATE) for x in (source, drain)]
 
-    paint("ndiff", x0, IN_N_BOTTOM, right, n_top)
-    paint("pdiff", x0, p_bottom, right, IN_P_TOP)
-    paint("poly", gate, r(IN_N_BOTTOM - 0.18), r(gate + GATE), r(IN_P_TOP + 0.18))
+    # gates, joined above the PMOS
+    for gate in gates:
+        paint("poly", gate, r(IN_N_BOTTOM - 0.18), r(gate + GATE), OUT_STRAP[1])
+    paint("poly", gates[0], OUT_STRAP[0], r(gates[1] + GATE), OUT_STRAP[1])
 
-    # gate contact shifted left so that the drain column keeps its Metal1 spacing
-    cut_right = r(gate + GATE / 2 - 0.02)
-    paint("poly", r(cut_right - CUT - 0.07), MID_POLY[0], r(gate + GATE), MID_POLY[1])
+    # input contact shifted left so that the drain column keeps its Metal1 spacing
+    cut_right = r(gates[0] + GATE / 2 - 0.02)
+    paint("poly", r(cut_right - CUT - 0.07), MID_POLY[0], r(gates[0] + GATE), MID_POLY[1])
     paint("pc", r(cut_right - CUT), MID_CUT[0], cut_right, MID_CUT[1])
     pad = (r(cut_right - 0.30), MID_PAD[0], cut_right, MID_PAD[1])
     paint("metal1", *pad)
 
-    # sources to the rails, drains joined by one column
-    n_cut = (r(IN_N_BOTTOM + CUT_IN_ACTIV), r(n_top - CUT_IN_ACTIV))
-    p_cut = (r(p_bottom + CUT_IN_ACTIV), r(IN_P_TOP - CUT_IN_ACTIV))
-    for x in (source, drain):
-        paint("ndc", x, *n_cut[:1], r(x + CUT), n_cut[1])
+    # sources to the rails, the drain column between them
+    for x in (source, second):
+        if x == second or not shared:
+            paint("ndc", x, n_cut[0], r(x + CUT), n_cut[1])
+            paint("metal1", x, -rail, r(x + CUT), r(n_cut[1] + ENDCAP))
         paint("pdc", x, p_cut[0], r(x + CUT), p_cut[1])
-    paint("metal1", source, -rail, r(source + CUT), r(n_cut[1] + ENDCAP))
-    paint("metal1", source, r(p_cut[0] - ENDCAP), r(source + CUT), cell.height + rail)
+        paint("metal1", x, r(p_cut[0] - ENDCAP), r(x + CUT), cell.height + rail)
+    paint("ndc", drain, n_cut[0], r(drain + CUT), n_cut[1])
+    paint("pdc", drain, p_cut[0], r(drain + CUT), p_cut[1])
     column = (drain, r(n_cut[0] - ENDCAP), r(drain + CUT), r(p_cut[1] + ENDCAP))
     paint("metal1", *column)
-    return {"pad": pad, "column": column, "right": right}
+    return {"pad": pad, "column": column, "right": r(second + CUT + CUT_IN_ACTIV)}
+
+
+def input_inverter(cell, x0, wn, wp):
+    """Draw a two-finger inverter with Activ from x0; wn and wp are per finger.
+
+    Returns the pin pad of its input and the drain column of its output.
+    """
+    if not (0.3 <= wn <= r(IN_N_TOP_MAX - IN_N_BOTTOM)):
+        raise ValueError(f"{cell.name}: input NMOS finger width {wn} outside 0.3 to "
+                         f"{r(IN_N_TOP_MAX - IN_N_BOTTOM)}")
+    if not (0.4 <= wp <= r(IN_P_TOP - P_BOTTOM)):
+        raise ValueError(f"{cell.name}: input PMOS finger width {wp} outside 0.4 to "
+                         f"{r(IN_P_TOP - P_BOTTOM)}")
+    n_top = r(IN_N_BOTTOM + wn)
+    p_bottom = r(IN_P_TOP - wp)
+    right = r(x0 + 2 * CUT_IN_ACTIV + CUT + 2 * PITCH)
+    cell.paint("ndiff", x0, IN_N_BOTTOM, right, n_top)
+    cell.paint("pdiff", x0, p_bottom, right, IN_P_TOP)
+    n_cut = (r(IN_N_BOTTOM + CUT_IN_ACTIV), r(n_top - CUT_IN_ACTIV))
+    p_cut = (r(p_bottom + CUT_IN_ACTIV), r(IN_P_TOP - CUT_IN_ACTIV))
+    return inverter_pair(cell, r(x0 + CUT_IN_ACTIV), n_cut, p_cut)
 
 
 # Metal2 jumpers
@@ -279,13 +299,15 @@ OUT_STRAP = (3.43, 3.56)
 def control_stage(cell, x0, wn, wp, fingers=1, inverter=None):
     """Draw the control devices with Activ from x0.
 
-    NMOS: VSS, gate C, inner node, and with two fingers gate C and VSS again. PMOS: the
-    parallel node, gate C, VDD over the first finger. With inverter (wn, wp) the R
-    inverter shares the last VSS contact. Returns the C pad, the landings of the inner and
-    the parallel node, and for the inverter its pad, its output column and the right edge.
+    NMOS: series fingers of gate C whose contact columns alternate between VSS and the
+    inner node. PMOS: the parallel node, gate C, VDD over the first finger. With inverter
+    (wn, wp per finger) a two-finger R inverter follows and shares the last VSS column, so
+    with an odd finger count the first column is an inner node. Returns the C pad, the
+    landings of the inner nodes (left to right) and of the parallel node, and for the
+    inverter its pad, its output column and the right edge.
     """
-    if fingers not in (1, 2):
-        raise ValueError(f"{cell.name}: control stage with {fingers} fingers, not 1 or 2")
+    if fingers < 1:
+        raise ValueError(f"{cell.name}: control stage with {fingers} fingers")
     if not (0.3 <= wn <= r(CONTROL_N_TOP_MAX - CONTROL_N_BOTTOM)):
         raise ValueError(f"{cell.name}: series NMOS finger width {wn} outside 0.3 to "
                          f"{r(CONTROL_N_TOP_MAX - CONTROL_N_BOTTOM)}")
@@ -293,19 +315,20 @@ def control_stage(cell, x0, wn, wp, fingers=1, inverter=None):
         raise ValueError(f"{cell.name}: parallel PMOS width {wp} outside 0.3 to 0.6")
     if inverter is not None:
         wn_in, wp_in = inverter
-        if fingers != 2:
-            raise ValueError(f"{cell.name}: the R inverter needs a control stage of two fingers")
+        if fingers < 2:
+            raise ValueError(f"{cell.name}: the R inverter needs a control stage of at least two fingers")
         if not (0.3 <= wn_in <= wn):
-            raise ValueError(f"{cell.name}: R inverter NMOS width {wn_in} outside 0.3 to {wn}")
-        if not (0.4 <= wp_in <= 1.0):
-            raise ValueError(f"{cell.name}: R inverter PMOS width {wp_in} outside 0.4 to 1.0")
+            raise ValueError(f"{cell.name}: R inverter NMOS finger width {wn_in} outside 0.3 to {wn}")
+        if not (0.4 <= wp_in <= r(CONTROL_P_TOP - P_BOTTOM)):
+            raise ValueError(f"{cell.name}: R inverter PMOS finger width {wp_in} outside 0.4 to "
+                             f"{r(CONTROL_P_TOP - P_BOTTOM)}")
 
     paint = cell.paint
     rail = cell.template["rail"]["width"] / 2
     height = cell.height
-    columns = fingers + 1 + (1 if inverter else 0)
+    columns = fingers + 1 + (2 if inverter else 0)
     cuts = [r(x0 + CUT_IN_ACTIV + k * PITCH) for k in range(columns)]
-    gates = [r(x + CUT + CUT_TO_GATE) for x in cuts[:-1]]
+    gates = [r(x + CUT + CUT_TO_GATE) for x in cuts[:fingers]]
     right = r(cuts[-1] + CUT + CUT_IN_ACTIV)
     n_top = r(CONTROL_N_BOTTOM + wn)
     n_cut = (r(CONTROL_N_BOTTOM + CUT_IN_ACTIV), min(r(n_top - CUT_IN_ACTIV), CONTROL_CONTACT_TOP))
@@ -313,7 +336,7 @@ def control_stage(cell, x0, wn, wp, fingers=1, inverter=None):
     p_cut = (r(p_bottom + CUT_IN_ACTIV), r(CONTROL_P_TOP - CUT_IN_ACTIV))
 
     # NMOS Activ, stepped down to the R inverter width after the last finger
-    series_right = r(gates[fingers - 1] + GATE + 0.23) if inverter else right
+    series_right = r(gates[-1] + GATE + 0.23) if inverter else right
     paint("ndiff", x0, CONTROL_N_BOTTOM, series_right, n_top)
     if inverter:
         in_top = r(CONTROL_N_BOTTOM + wn_in)
@@ -322,13 +345,14 @@ def control_stage(cell, x0, wn, wp, fingers=1, inverter=None):
     # PMOS Activ of the parallel device over the first finger
     paint("pdiff", x0, p_bottom, r(cuts[1] + CUT + CUT_IN_ACTIV), CONTROL_P_TOP)
 
-    # gates C, joined below the NMOS when there are two
+    # gates C, joined below the NMOS when there are several
     p_gate_top = r(CONTROL_P_TOP + 0.18)
-    paint("poly", gates[0], BOTTOM_STRAP[0] if fingers == 2 else r(CONTROL_N_BOTTOM - 0.18),
+    paint("poly", gates[0], BOTTOM_STRAP[0] if fingers > 1 else r(CONTROL_N_BOTTOM - 0.18),
           r(gates[0] + GATE), p_gate_top)
-    if fingers == 2:
-        paint("poly", gates[1], BOTTOM_STRAP[0], r(gates[1] + GATE), r(n_top + 0.18))
-        paint("poly", gates[0], BOTTOM_STRAP[0], r(gates[1] + GATE), BOTTOM_STRAP[1])
+    if fingers > 1:
+        for gate in gates[1:]:
+            paint("poly", gate, BOTTOM_STRAP[0], r(gate + GATE), r(n_top + 0.18))
+        paint("poly", gates[0], BOTTOM_STRAP[0], r(gates[-1] + GATE), BOTTOM_STRAP[1])
 
     # C contact in the middle row on the first gate
     centre = r(gates[0] + GATE / 2)
@@ -337,15 +361,17 @@ def control_stage(cell, x0, wn, wp, fingers=1, inverter=None):
     pad = (r(centre - 0.165), MID_PAD[0], r(centre + 0.165), MID_PAD[1])
     paint("metal1", *pad)
 
-    # NMOS contacts: VSS to the rail, the inner node to its landing
+    # NMOS contacts: VSS to the rail, the inner nodes to their landings
+    lead_inner = inverter is not None and fingers % 2 == 1
+    inner_columns = [k for k in range(fingers + 1) if (k % 2 == 0) == lead_inner]
     for k in range(fingers + 1):
         top = n_cut[1]
         if inverter and k == fingers:
             top = min(top, r(in_top - CUT_IN_ACTIV))
         paint("ndc", cuts[k], n_cut[0], r(cuts[k] + CUT), top)
-        bottom = -rail if k % 2 == 0 else r(n_cut[0] - ENDCAP)
+        bottom = r(n_cut[0] - ENDCAP) if k in inner_columns else -rail
         paint("metal1", cuts[k], bottom, r(cuts[k] + CUT), r(top + ENDCAP))
-    inner = landing(cell, cuts[1], N_JUMPER)
+    inner = [landing(cell, cuts[k], N_JUMPER) for k in inner_columns]
 
     # PMOS contacts: the parallel node to its landing, VDD to the rail
     paint("pdc", cuts[0], p_cut[0], r(cuts[0] + CUT), p_cut[1])
@@ -358,89 +384,91 @@ def control_stage(cell, x0, wn, wp, fingers=1, inverter=None):
     if not inverter:
         return result
 
-    # R inverter on the last two columns, its gate contact left of the gate
-    source, drain, gate = cuts[fingers], cuts[fingers + 1], gates[fingers]
+    # R inverter on the last three columns, its first source shared with the last VSS column
+    source = cuts[fingers]
     in_p_bottom = r(CONTROL_P_TOP - wp_in)
     paint("pdiff", r(source - CUT_IN_ACTIV), in_p_bottom, right, CONTROL_P_TOP)
-    paint("poly", gate, r(CONTROL_N_BOTTOM - 0.18), r(gate + GATE), p_gate_top)
-    cut_right = r(gate + GATE / 2 - 0.02)
-    paint("poly", r(cut_right - CUT - 0.07), MID_POLY[0], r(gate + GATE), MID_POLY[1])
-    paint("pc", r(cut_right - CUT), MID_CUT[0], cut_right, MID_CUT[1])
-    in_pad = (r(cut_right - 0.30), MID_PAD[0], cut_right, MID_PAD[1])
-    paint("metal1", *in_pad)
-
     in_n_cut = (n_cut[0], r(in_top - CUT_IN_ACTIV))
     in_p_cut = (r(in_p_bottom + CUT_IN_ACTIV), p_cut[1])
-    paint("pdc", source, in_p_cut[0], r(source + CUT), in_p_cut[1])
-    paint("metal1", source, r(in_p_cut[0] - ENDCAP), r(source + CUT), height + rail)
-    paint("ndc", drain, *in_n_cut[:1], r(drain + CUT), in_n_cut[1])
-    paint("pdc", drain, in_p_cut[0], r(drain + CUT), in_p_cut[1])
-    column = (drain, r(in_n_cut[0] - ENDCAP), r(drain + CUT), r(in_p_cut[1] + ENDCAP))
-    paint("metal1", *column)
-    result.update({"in_pad": in_pad, "column": column})
+    pair = inverter_pair(cell, source, in_n_cut, in_p_cut, shared=True)
+    result.update({"in_pad": pair["pad"], "column": pair["column"]})
     return result
 
 
-def output_stage(cell, core, wn, wp, rail_source=True):
-    """Draw a two-finger output inverter after the network of core, with its X and Q wiring.
+# output stage of the ring stages
+# Past these edges the first source contact comes within the Metal1 space (M1.b) of the X
+# lanes that pass over it.
+OUT_STAGE_N_TOP_MAX = 1.06
+OUT_STAGE_P_BOTTOM_MIN = 2.40
 
-    The NMOS sources go to VSS, or with rail_source False get Metal2 landings for the
-    series device of a set. Widths are per finger.
+
+def output_stage(cell, core, wn, wp, fingers=2, rail_source=True):
+    """Draw the output inverter after the network of core, with its X and Q wiring.
+
+    The contact columns alternate source and drain from a source, and every drain joins
+    the Q line in the middle row, which the sources leave free. The NMOS sources go to
+    VSS, or with rail_source False get Metal2 landings for the series device of a set.
+    Widths are per finger.
     """
-    if not (0.3 <= wn <= r(OUT_N_TOP_MAX - OUT_N_BOTTOM)):
+    if fingers < 1:
+        raise ValueError(f"{cell.name}: output stage with {fingers} fingers")
+    if not (0.3 <= wn <= r(OUT_STAGE_N_TOP_MAX - OUT_N_BOTTOM)):
         raise ValueError(f"{cell.name}: output NMOS finger width {wn} outside 0.3 to "
-                         f"{r(OUT_N_TOP_MAX - OUT_N_BOTTOM)}")
-    if not (0.4 <= wp <= r(OUT_P_TOP - OUT_P_BOTTOM_MIN)):
+                         f"{r(OUT_STAGE_N_TOP_MAX - OUT_N_BOTTOM)}")
+    if not (0.4 <= wp <= r(OUT_P_TOP - OUT_STAGE_P_BOTTOM_MIN)):
         raise ValueError(f"{cell.name}: output PMOS finger width {wp} outside 0.4 to "
-                         f"{r(OUT_P_TOP - OUT_P_BOTTOM_MIN)}")
+                         f"{r(OUT_P_TOP - OUT_STAGE_P_BOTTOM_MIN)}")
     paint = cell.paint
     rail = cell.template["rail"]["width"] / 2
     height = cell.height
     left = r(core["right"] + ACTIV_SPACE)
-    first = r(left + CUT_IN_ACTIV)
-    gate = r(first + CUT + CUT_TO_GATE)
-    # X contacts left of the first gate let the Q column come close to it
-    cut_right = r(gate + GATE / 2 - 0.02)
-    drain = r(cut_right + ENDCAP + 0.18)
-    second_gate = r(drain + CUT + CUT_TO_GATE)
-    second = r(second_gate + GATE + CUT_TO_GATE)
-    right = r(second + CUT + CUT_IN_ACTIV)
+    gates = [r(left + CUT_IN_ACTIV + CUT + CUT_TO_GATE)]
+
+    # X contacts left of the first gate let the first drain come close to it
+    cut_right = r(gates[0] + GATE / 2 - 0.02)
+    columns = [r(left + CUT_IN_ACTIV), r(cut_right + ENDCAP + 0.18)]
+    while len(gates) < fingers:
+        gates.append(r(columns[-1] + CUT + CUT_TO_GATE))
+        columns.append(r(gates[-1] + GATE + CUT_TO_GATE))
+    sources, drains = columns[0::2], columns[1::2]
+    right = r(columns[-1] + CUT + CUT_IN_ACTIV)
     n_top = r(OUT_N_BOTTOM + wn)
     p_bottom = r(OUT_P_TOP - wp)
     paint("ndiff", left, OUT_N_BOTTOM, right, n_top)
     paint("pdiff", left, p_bottom, right, OUT_P_TOP)
 
     # X gates, joined above the PMOS
-    for x in (gate, second_gate):
+    for x in gates:
         paint("poly", x, r(OUT_N_BOTTOM - 0.18), r(x + GATE), OUT_STRAP[1])
-    paint("poly", gate, OUT_STRAP[0], r(second_gate + GATE), OUT_STRAP[1])
+    paint("poly", gates[0], OUT_STRAP[0], r(gates[-1] + GATE), OUT_STRAP[1])
 
     # X lanes from the network to contacts below and above the Q line
     x4 = core["cuts"][4]
     for pad, lane in ((X_PAD_LOW, N_LANE), (X_PAD_HIGH, P_LANE)):
-        paint("poly", r(cut_right - CUT - 0.07), pad[0], r(gate + GATE), pad[1])
+        paint("poly", r(cut_right - CUT - 0.07), pad[0], r(gates[0] + GATE), pad[1])
         paint("pc", r(cut_right - CUT), lane[0], cut_right, lane[1])
         paint("metal1", x4, lane[0], r(cut_right + ENDCAP), lane[1])
 
     # sources
     n_cut = (r(OUT_N_BOTTOM + CUT_IN_ACTIV), r(n_top - CUT_IN_ACTIV))
     p_cut = (r(p_bottom + CUT_IN_ACTIV), r(OUT_P_TOP - CUT_IN_ACTIV))
-    sources = []
-    for x in (first, second):
+    landings = []
+    for x in sources:
         paint("ndc", x, n_cut[0], r(x + CUT), n_cut[1])
         if rail_source:
             paint("metal1", x, -rail, r(x + CUT), r(n_cut[1] + ENDCAP))
         else:
             paint("metal1", x, r(n_cut[0] - ENDCAP), r(x + CUT), r(n_cut[1] + ENDCAP))
-            sources.append(landing(cell, x, N_JUMPER))
+            landings.append(landing(cell, x, N_JUMPER))
         paint("pdc", x, p_cut[0], r(x + CUT), p_cut[1])
         paint("metal1", x, r(p_cut[0] - ENDCAP), r(x + CUT), height + rail)
 
-    # Q column and the Q line to the Q gate contact
-    paint("ndc", drain, n_cut[0], r(drain + CUT), n_cut[1])
-    paint("pdc", drain, p_cut[0], r(drain + CUT), p_cut[1])
-    q_column = (drain, r(n_cut[0] - ENDCAP), r(drain + CUT), r(p_cut[1] + ENDCAP))
-    paint("metal1", *q_column)
+    # drain columns and the Q line through them to the Q gate contact
+    for x in drains:
+        paint("ndc", x, n_cut[0], r(x + CUT), n_cut[1])
+        paint("pdc", x, p_cut[0], r(x + CUT), p_cut[1])
+        paint("metal1", x, r(n_cut[0] - ENDCAP), r(x + CUT), r(p_cut[1] + ENDCAP))
+    q_column = (drains[0], r(n_cut[0] - ENDCAP), r(drains[0] + CUT), r(p_cut[1] + ENDCAP))
     q_pad = core["pads"]["Q"]
-    paint("metal1", q_pad[0], MID_LINE[0], r(drain + CUT), MID_LINE[1])
-    return {"q_column": q_column, "sources": sources, "right": right}
+    paint("metal1", q_pad[0], MID_LINE[0], r(drains[-1] + CUT), MID_LINE[1])
+    return {"q_column": q_column, "sources": landings, "right": right}

@@ -73,12 +73,12 @@ def test_cell_draws_with_boundary_and_bands(tmp_path, template):
 
 
 @pytest.mark.parametrize("fingers, wn, wp, inverter, message", [
-    (3, 0.96, 0.3, None, "3 fingers"),
+    (0, 0.96, 0.3, None, "0 fingers"),
     (1, 0.965, 0.3, None, "series NMOS finger width"),
     (1, 0.96, 0.25, None, "parallel PMOS width"),
-    (1, 0.96, 0.3, (0.6, 0.9), "needs a control stage of two fingers"),
-    (2, 0.5, 0.3, (0.6, 0.9), "R inverter NMOS width"),
-    (2, 0.96, 0.3, (0.6, 1.05), "R inverter PMOS width"),
+    (1, 0.96, 0.3, (0.6, 0.9), "needs a control stage of at least two fingers"),
+    (2, 0.5, 0.3, (0.6, 0.9), "R inverter NMOS finger width"),
+    (2, 0.96, 0.3, (0.6, 1.245), "R inverter PMOS finger width"),
 ])
 def test_control_stage_outside_its_bounds_fails(template, fingers, wn, wp, inverter, message):
     cell = Cell("probe", template, 14)
@@ -87,14 +87,24 @@ def test_control_stage_outside_its_bounds_fails(template, fingers, wn, wp, inver
 
 
 @pytest.mark.parametrize("wn, wp, message", [
-    (0.605, 0.6, "output NMOS finger width"),
-    (0.4, 0.925, "output PMOS finger width"),
+    (0.585, 0.6, "output NMOS finger width"),
+    (0.4, 0.905, "output PMOS finger width"),
 ])
 def test_output_stage_outside_its_bounds_fails(template, wn, wp, message):
     cell = Cell("probe", template, 14)
     core = celement.draw(cell, 1.14, 0.73, 1.01, 0, 0, output=False)
     with pytest.raises(ValueError, match=message):
         celement.output_stage(cell, core, wn, wp)
+
+
+@pytest.mark.parametrize("wn, wp, message", [
+    (0.925, 1.0, "input NMOS finger width"),
+    (0.76, 1.245, "input PMOS finger width"),
+])
+def test_input_inverter_outside_its_bounds_fails(template, wn, wp, message):
+    cell = Cell("probe", template, 4)
+    with pytest.raises(ValueError, match=message):
+        celement.input_inverter(cell, 0.12, wn, wp)
 
 
 def test_jumper_with_one_landing_fails(template):
