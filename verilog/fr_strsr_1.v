@@ -46,9 +46,9 @@ module fr_strsr_1 (Q, F, R, RESET_B);
 
     specify
         // cell_rise and cell_fall at index_1[1] and index_2[1], 0.0966 ns input slew and 0.0234 pF load
-        (F => Q) = (0.147342, 0.153558);
-        (R -=> Q) = (0.189317, 0.178488);
-        (RESET_B => Q) = (0.150076, 0.327737);
+        (F => Q) = (0.135322, 0.144179);
+        (R -=> Q) = (0.156385, 0.163497);
+        (RESET_B => Q) = (0.13841, 0.362412);
     endspecify
 
 endmodule
