@@ -1,8 +1,7 @@
 * fr_trng ring frequencies after release from reset
 * Both rings start from 1100 repeated. Each is timed on its tap over 16 periods after 32
-* periods of settling, because the custom ring takes about 16 periods to lock into a
-* pattern of three short periods and one long one, and its frequency falls by 1.3 percent
-* on the way.
+* periods of settling, because a ring can drift for tens of periods after release. The
+* custom ring with narrow R inverters locked into groups of tokens only after 16 periods.
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -77,8 +77,9 @@ steady around the release, as the ring and the FIFO do.
 Transistor sizes
 ----------------
 
-Every device is sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um. Widths are in um, and a
-width marked (2) is drawn as two fingers.
+Every device is sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um. Widths are total widths in
+um, and a number in parentheses is the count of fingers. In fr_strss_1 the output NMOS is
+in series with the set NMOS, and the output stage is a NAND of X and SET_B.
 
 .. list-table::
    :header-rows: 1
@@ -96,9 +97,9 @@ width marked (2) is drawn as two fingers.
      - none
      - 12
    * - fr_strs_1
-     - 0.92 / 1.24
-     - 0.62 / 0.86
-     - 1.16 (2) / 1.80 (2)
+     - 1.52 (2) / 2.28 (2)
+     - 0.73 / 1.01
+     - 1.44 (3) / 2.205 (3)
      - none
      - 14
    * - fr_c2r_1
@@ -108,16 +109,16 @@ width marked (2) is drawn as two fingers.
      - 0.96 / 0.30
      - 14
    * - fr_strsr_1
-     - 0.96 / 1.00
-     - 0.62 / 0.86
-     - 1.02 (2) / 1.80 (2)
+     - 1.52 (2) / 2.28 (2)
+     - 0.73 / 1.01
+     - 1.92 (4) / 3.46 (4)
      - 1.92 (2) / 0.30
      - 16
    * - fr_strss_1
-     - 0.96 / 1.00
-     - 0.62 / 0.86
-     - 1.16 (2) / 1.31 (2)
-     - 1.92 (2) / 0.30
+     - 1.52 (2) / 2.28 (2)
+     - 0.73 / 1.01
+     - 2.40 (5) / 2.625 (5)
+     - 4.60 (5) / 0.30
      - 16
 
 The output inverter of fr_c2_1 is sized for equal rise and fall times at tt, as in the
@@ -148,10 +149,11 @@ The balance costs no area. It costs fall delay: at 96.6 ps input slew and 23.4 f
 Q fall delay grew from 167.7 ps to 183.9 ps, and at the middle grid point from 328.8 ps to
 368.7 ps, while the rise delay stayed within 2 ps (tt Liberty of the first estimate and the
 present one, both from ``make liberty`` on 2026-12-22). The ring stages are sized for the
-ring's frequency instead, by the ring sizing study (:doc:`ring`). Their R inverters are as
-wide as one finger allows, because the R inverter sits in every reverse path of the ring,
-their networks are narrower than fr_c2_1's first ones, and fr_strs_1 has an output
-inverter of two fingers.
+ring's frequency instead, by the ring sizing study (:doc:`ring`). Their R inverters have
+two fingers, because the R inverter sits in every reverse path of the ring, and their
+output stages three to five. An output finger is limited to 0.58 um (NMOS) and 0.90 um
+(PMOS), and an R inverter NMOS finger to 0.92 um, by the Metal1 space to the X lanes and
+to the input pad.
 
 Area
 ----
@@ -171,21 +173,21 @@ lvs figures ``CELL.area_um2`` of ``signoff run signoff/fickle_ring.toml`` on 202
      - 4.32
      - 16.33
    * - fr_strs_1
-     - 12
-     - 5.76
-     - 21.77
+     - 14
+     - 6.72
+     - 25.40
    * - fr_c2r_1
      - 11
      - 5.28
      - 19.96
    * - fr_strsr_1
-     - 14
-     - 6.72
-     - 25.40
+     - 18
+     - 8.64
+     - 32.66
    * - fr_strss_1
-     - 14
-     - 6.72
-     - 25.40
+     - 22
+     - 10.56
+     - 39.92
 
 For comparison, the kit's LEF gives sg13g2_mux2_1 (six gate columns, like fr_c2_1) 10
 sites and sg13g2_xor2_1 8 sites. fr_c2_1 meets the stretch bound of the specification, 17.01 um2, with nine sites.
@@ -196,7 +198,7 @@ Delays in the ring
 The ring's period is four stage firings, each an R inverter and a C-element, so the F to
 Q and R to Q delays of the ring stages matter. The table gives the delays at the second
 grid point (input slew 96.6 ps, load 23.4 fF) from ``lib/fickle_ring_tt.lib`` and
-``lib/fickle_ring_ss.lib`` of the ``make liberty`` run of 2026-12-22 after the re-sizing,
+``lib/fickle_ring_ss.lib`` of the ``make liberty`` run of 2026-12-23 after the re-sizing,
 rise / fall of Q in ps.
 
 .. list-table::
@@ -208,31 +210,32 @@ rise / fall of Q in ps.
      - F to Q, ss
      - R to Q, ss
    * - fr_strs_1
-     - 131.1 / 142.6
-     - 167.5 / 169.6
-     - 191.1 / 211.5
-     - 246.2 / 253.3
+     - 123.0 / 136.3
+     - 146.1 / 156.0
+     - 178.1 / 201.5
+     - 215.6 / 234.2
    * - fr_strsr_1
-     - 147.3 / 153.6
-     - 189.3 / 178.5
-     - 217.3 / 229.8
-     - 280.6 / 269.3
+     - 135.3 / 144.2
+     - 156.4 / 163.5
+     - 198.3 / 212.5
+     - 234.2 / 245.2
    * - fr_strss_1
-     - 151.2 / 159.6
-     - 195.5 / 186.5
-     - 223.2 / 239.9
-     - 288.9 / 281.4
+     - 129.4 / 143.1
+     - 151.8 / 163.8
+     - 188.3 / 211.0
+     - 225.7 / 245.3
 
-The set and reset stages are 5 to 17 percent slower than fr_strs_1 at tt and this load, because
-their control stage limits the R inverter PMOS to 1.0 um and their output inverters fit
-the same two fingers beside the series device. The control arcs are slow on the edge that
-the weak control PMOS makes (RESET_B to Q fall, 328 ps at tt, SET_B to Q rise, 381 ps),
-which matters only at the release of a reset.
+The set and reset stages are 4 to 10 percent slower than fr_strs_1 at tt and this load,
+because of the series device in one path of each. The control arcs are slow on the edge
+that the weak control PMOS makes (RESET_B to Q fall, 362 ps at tt, SET_B to Q rise,
+458 ps), which matters only at the release of a reset. The wide R inverter raises the R
+pin capacitance from 2.6 fF to 6.1 fF at tt, while F stays at 4.3 to 4.7 fF.
 
 fr_c2r_1 keeps fr_c2_1's sizes, and its single-finger series NMOS makes it slower: A to Q
 is 194.2 ps rising and 189.6 ps falling at tt, against 171.8 ps and 183.9 ps for fr_c2_1.
-In the same 10 fF deck a two-finger series NMOS cut the rising penalty from 19 to 12
-percent at tt, for one more site, and fr_c2r_1 keeps the 11-site form.
+In a deck of 100 ps ramps into 10 fF on the extracted cells (2026-12-22), a two-finger
+series NMOS cut the rising penalty from 19 to 12 percent at tt, for one more site, and
+fr_c2r_1 keeps the 11-site form.
 
 Beside the kit
 --------------

@@ -79,8 +79,8 @@ Findings
      - serious
      - The floor is 500 MHz, the ring stages are sized for speed at ss, taps hang behind
        minimum inverters, and 6 against 8 tokens is studied.
-     - ring bench of ``signoff run`` (2026-12-22): the extracted custom ring runs at
-       1142.2 MHz at ss and 1828.9 MHz at tt after the re-sizing from the ring sizing
+     - ring bench of ``signoff run`` (2026-12-23): the extracted custom ring runs at
+       1283.3 MHz at ss and 2048.2 MHz at tt after the re-sizing from the ring sizing
        study, against 995.6 MHz and 1604.1 MHz before it (:doc:`ring`)
    * - R8
      - Removing an acknowledge delay cannot fail the FIFO test, because the next register's
@@ -184,6 +184,16 @@ Findings
        against the schematics.
      - rebuilt item of ``signoff run`` and ``tests/test_cdl.py`` (clean-clone run of
        2026-12-22 at 22:45 UTC)
+   * - R16
+     - A variant ring stage without set and reset stages of its own gives a ring with no
+       tokens, and its 12 percent gain was measured with only 1 fF on a node driven
+       through two series transistors.
+     - serious if built
+     - The variant is studied as a family of plain, set and reset stages with the routed
+       wire load on X at both corners, and built only if it is ahead at both.
+     - ring variant study of 2026-12-22 (:doc:`ring`): ahead of the old stage by 10.1
+       percent at tt and 9.2 percent at ss with the wire load, behind the re-sized stage
+       by 3.1 and 2.9 percent, so it is not built
 
 Found while drawing and simulating
 ----------------------------------
@@ -240,7 +250,7 @@ Found while drawing and simulating
        times the first periods reads high.
      - serious
      - The ring bench waits 32 periods and measures 16, a multiple of the pattern. The
-       ring sizing study found that a wider R inverter keeps the tokens evenly spaced, but
-       those sizes need wider cells than the layout generator draws. The re-sized ring
-       still locks into groups, with a longest period 1.28 times the shortest instead of
-       1.37.
+       ring sizing study found that a wider R inverter keeps the tokens evenly spaced, and
+       the ring stages were re-sized to it. The re-sized ring settles within two periods,
+       with its longest period 1.000 times its shortest at tt (ring bench deck of
+       2026-12-23, :doc:`ring`).

@@ -61,7 +61,7 @@ The ring bench (``benches/ring.sp``) releases both resets at 1 ns and times each
 writes for the routed block, with Magic's coupling capacitance, at the specification's
 corners. ``ring_speedup`` is the custom frequency over the reference frequency.
 
-.. list-table:: Ring bench, ``signoff run`` of 2026-12-22 after the re-sizing, beside the clean-clone ``.ci/run`` of 22:45 UTC before it
+.. list-table:: Ring bench, ``signoff run`` of 2026-12-23 after the re-sizing, beside the clean-clone ``.ci/run`` of 2026-12-22 at 22:45 UTC before it
    :header-rows: 1
 
    * - Figure
@@ -72,27 +72,27 @@ corners. ``ring_speedup`` is the custom frequency over the reference frequency.
      - Limit
    * - custom ring, ``custom_mhz``
      - 1604.1 MHz
-     - 1828.9 MHz
+     - 2048.2 MHz
      - 995.6 MHz
-     - 1142.2 MHz
+     - 1283.3 MHz
      - at least 500 MHz (goal 2500 MHz at tt)
    * - reference ring, ``reference_mhz``
      - 998.0 MHz
-     - 1003.8 MHz
+     - 1007.6 MHz
      - 619.7 MHz
-     - 623.5 MHz
+     - 625.7 MHz
      - at least 100 MHz
    * - speedup
      - 1.607
-     - 1.822
+     - 2.033
      - 1.607
-     - 1.832
+     - 2.051
      - at least 1.0 at tt (goal 2.0)
 
-Every limit holds at its corners, and the two goals, which are stretch rows, are missed.
-The re-sizing of the ring stages (see below) made the custom ring 14.0 percent faster at tt
-and 14.7 percent faster at ss. The reference ring moved by under 1 percent, because the
-block was placed and routed again around the wider fr_strs_1. Note that the custom ring
+Every limit holds at its corners. Of the two stretch goals, the speedup of 2.0 is met and
+the 2500 MHz is missed. The re-sizing of the ring stages (see below) made the custom ring
+27.7 percent faster at tt and 28.9 percent faster at ss. The reference ring moved by under
+1 percent, because the block was placed and routed again around the wider stages. Note that the custom ring
 keeps its lead at ss, where both rings slow by about the same factor.
 
 The bench's time step is capped at 10 ps. Before the re-sizing, the same tt run capped at
@@ -114,16 +114,194 @@ Settling after release
 
    Both taps at tt after release, and each ring's period in turn, after the re-sizing.
    Made by ``benches/studies/ring_waveforms.py`` from the ring bench deck of the
-   ``signoff run`` of 2026-12-22 after the re-sizing.
+   ``signoff run`` of 2026-12-23.
 
-The reference ring settles within a few periods to within 1 percent of 996 ps. The custom
-ring does not settle to even spacing. After about 16 periods it locks into a pattern of
-three periods of 511 ps and one of 653 ps, in which the tokens travel in groups. Its mean
-frequency falls from 1846.0 MHz over periods 5 to 20 to 1828.9 MHz in the locked pattern,
-which is why the bench waits 32 periods and measures 16, a multiple of the pattern's
-length. The bench uses the same counts at ss. Before the re-sizing the pattern was three
-periods of 571 ps and one of 782 ps. The sizing study below found sizes that keep the
-tokens evenly spaced, but they need wider cells than the layout generator draws today.
+The custom ring settles within two periods to an even 488 ps and keeps its tokens evenly
+spaced, the longest of the 16 measured periods 1.000 times the shortest. The reference
+ring wobbles by up to 3 percent over its first periods and is within 1.1 percent of 992 ps
+from period 33 on. Before the re-sizing the custom ring never reached even spacing. After
+about 16 periods it locked into a pattern of three periods of 571 ps and one of 782 ps, in
+which the tokens travelled in groups, and its mean frequency fell from 1624.8 MHz over
+periods 5 to 20 to 1604.1 MHz in the locked pattern (D7 in :doc:`design_review`). The
+bench therefore waits 32 periods and measures 16, a multiple of that pattern's length, at
+both corners.
+
+Sizing the ring stages
+----------------------
+
+The ring stage drives the next stage's network gates, the previous stage's R inverter and
+its own feedback gate, and its R inverter sits in every reverse path of the ring. The ring
+sizing study (``benches/studies/ring_sizing.py``, report ``ring_sizing.txt``) rebuilds
+fr_trng's custom ring from the extracted cell netlists, with each ring net's routed wire
+capacitance from the block's SPEF, and scales the devices of each role (R inverter,
+network, output stage) the same way in all three cells. It runs at tt and ss with the
+ring bench's counts and a 10 ps step. The study ring reads 2.6 percent fast at tt and 3.6
+percent at ss against the ring bench on the whole extracted block, whose ring nets carry
+more coupling capacitance.
+
+.. figure:: ring_sizing.png
+   :width: 100%
+
+   Study ring frequency against the output NMOS width and the R inverter width of
+   fr_strs_1, at tt and ss. Made by ``benches/studies/ring_sizing.py`` from its runs of
+   2026-12-22 (116 runs, 4334 s of CPU).
+
+.. list-table:: Sizes of fr_strs_1 in the study (N / P in um, study ring)
+   :header-rows: 1
+
+   * - Sizes
+     - R inverter
+     - Network
+     - Output
+     - tt
+     - ss
+     - Sites s / r / ss
+   * - before
+     - 0.60 / 0.90
+     - 0.73 / 1.01
+     - 0.60 / 0.92
+     - 1645.5 MHz (1.43)
+     - 1031.5 MHz (1.42)
+     - 11 / 14 / 14
+   * - chosen and drawn
+     - 1.525 / 2.28
+     - 0.73 / 1.01
+     - 1.44 / 2.21
+     - 2193.4 MHz (1.00)
+     - 1382.1 MHz (1.00)
+     - 14 / 18 / 22
+   * - best in the old cells
+     - 0.665 / 1.00
+     - 0.44 / 0.605
+     - 0.60 / 0.92
+     - 1755.3 MHz (1.00)
+     - 1089.7 MHz (1.00)
+     - 11 / 14 / 14
+
+The number in parentheses is the mode, the longest over the shortest of the 16 measured
+periods, so 1.00 means evenly spaced tokens. The chosen sizes give the highest ss
+frequency of every point that keeps tt at least at its old value. The R inverter moves the
+frequency most: widening it both shortens the reverse path and brings the ring out of the
+grouped mode of D7. The set and reset stages take the same R inverter and network, and
+output stages scaled by the same factor, with the set NMOS of fr_strss_1 scaled with its
+output NMOS. :doc:`cells` gives the drawn widths. The three cells grow from 11, 14 and 14
+sites to 14, 18 and 22 sites, and the 16 stages from 200 to 272 sites.
+
+.. list-table:: Ring bench before and after the re-sizing (``signoff run`` of 2026-12-22 and 2026-12-23)
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - custom ring
+     - 1604.1 MHz
+     - 2048.2 MHz
+     - 995.6 MHz
+     - 1283.3 MHz
+   * - speedup
+     - 1.607
+     - 2.033
+     - 1.607
+     - 2.051
+
+The bench gains 27.7 percent at tt and 28.9 percent at ss, against the study ring's 33 and
+34 percent, because the study kept the old routed wire loads while the wider stages
+lengthen the ring nets. The Liberty estimate below sees 11.4 to 17.0 fF on a ring net
+after the re-sizing, against 7.7 to 12.3 fF before.
+
+Token count
+-----------
+
+``benches/studies/ring_tokens.py`` (report ``ring_tokens.txt``) runs the study ring with 4
+to 12 tokens in 16 stages, each count loaded by its own arrangement of set and reset
+stages, before and after the re-sizing.
+
+.. figure:: ring_tokens.png
+   :width: 100%
+
+   Study ring frequency against token count at tt and ss, with the mode beside each
+   point. Made by ``benches/studies/ring_tokens.py`` from its runs of 2026-12-22.
+
+.. list-table:: Study ring frequency by token count (MHz, mode in parentheses)
+   :header-rows: 1
+
+   * - Tokens
+     - Set and reset stages
+     - tt, old sizes
+     - ss, old sizes
+     - tt, new sizes
+     - ss, new sizes
+   * - 4
+     - 12
+     - 1124.5 (1.16)
+     - 693.7 (1.15)
+     - 1227.8 (1.03)
+     - 777.2 (1.04)
+   * - 6
+     - 10
+     - 1711.5 (1.20)
+     - 1052.7 (1.24)
+     - 1880.2 (1.63)
+     - 1189.8 (1.63)
+   * - 8
+     - 8
+     - 1645.5 (1.43)
+     - 1031.5 (1.42)
+     - 2193.4 (1.00)
+     - 1382.1 (1.00)
+   * - 10
+     - 10
+     - 1241.4 (1.92)
+     - 763.0 (1.85)
+     - 1596.7 (1.60)
+     - 1011.4 (1.68)
+   * - 12
+     - 12
+     - 827.0 (1.06)
+     - 515.6 (1.08)
+     - 1063.0 (1.02)
+     - 666.9 (1.01)
+
+The block keeps 8 tokens. With the new sizes it is the fastest count at both corners, 16
+percent ahead of 6 tokens, its tokens stay evenly spaced, and it needs the fewest set and
+reset stages. With the old sizes 6 tokens were 4 percent faster at tt, as the schematic
+runs of the plan found, but that lead goes with the narrow R inverter.
+
+The variant stage
+-----------------
+
+A stage that brings its inner node X out as a second output lets the previous stage take
+X as its inverted R input and drop its own R inverter. ``benches/studies/ring_variant.py``
+(report ``ring_variant.txt``) builds plain, set and reset variants from the extracted
+cells, loads every X net with the routed wire capacitance of the matching ring net, and
+compares the ring with the fr_strs_1 ring of the same sizes.
+
+.. list-table:: Variant ring against the fr_strs_1 ring (study ring, 2026-12-22)
+   :header-rows: 1
+
+   * - Sizes
+     - Load on X
+     - tt
+     - ss
+   * - old
+     - routed wire
+     - 1812.2 MHz (+10.1 %)
+     - 1126.2 MHz (+9.2 %)
+   * - old
+     - 1 fF
+     - 1849.5 MHz (+12.4 %)
+     - 1149.9 MHz (+11.5 %)
+   * - new
+     - routed wire
+     - 2126.4 MHz (-3.1 %)
+     - 1342.2 MHz (-2.9 %)
+
+The variant wins against the old, narrow R inverter, and loses to the re-sized stage,
+whose wide R inverter does more for the reverse path than removing it does, because X is
+driven through two series transistors. The variant is therefore not built. Its own sizes
+were not swept.
 
 A second estimate from Liberty
 ------------------------------
@@ -131,12 +309,12 @@ A second estimate from Liberty
 ``python -m fickle_ring.ringestimate`` estimates the custom ring's frequency at tt by hand
 from the project's tt Liberty, and ``make check`` compares it with the bench. Each ring
 net's load is the Liberty capacitance of the input pins on it plus the net's routed wire
-capacitance from the flow's SPEF (8.5 to 12.7 fF after the re-sizing). A stage fires when both its F and its R
+capacitance from the flow's SPEF (11.4 to 17.0 fF after the re-sizing). A stage fires when both its F and its R
 have moved, so each firing takes the slower of the F-to-Q and R-to-Q arcs at that load,
 with the input slews of the neighbouring stages' outputs. The R arc, which includes the
 stage's inverter, is the slower one at every firing. The period is four mean firings.
 
-.. list-table:: Estimate against the bench at tt, ``signoff run`` of 2026-12-22 before and after the re-sizing
+.. list-table:: Estimate against the bench at tt, ``signoff run`` before and after the re-sizing
    :header-rows: 1
 
    * - Sizes
@@ -150,12 +328,12 @@ stage's inverter, is the slower one at every firing. The period is four mean fir
      - 1604.1 MHz
      - 0.950
    * - after
-     - 128.2 ps
-     - 1949.3 MHz
-     - 1828.9 MHz
-     - 0.938
+     - 118.9 ps
+     - 2102.1 MHz
+     - 2048.2 MHz
+     - 0.974
 
-The estimate is 5 to 6 percent fast. Liberty times each arc with the other input long
+The estimate is 3 to 5 percent fast. Liberty times each arc with the other input long
 settled, while in the ring F and R of a stage move close together, which is known to slow
 a C-element, so an estimate from single arcs is expected to be fast. The comparison fails
 outside 1 +- 0.25, so a factor of 2 either way is caught
