@@ -183,7 +183,7 @@ flow:
    check_library_cells fr_*
 
 The platform's power ring needs a core of at least 100 um with 20 um of die around it, so
-the block's die is 142.56 um by 142.38 um although its cells take about 1000 um2.
+the block's die is 142.56 um by 142.38 um although its cells take about 1160 um2.
 
 Netlist comparison
 ------------------
@@ -227,8 +227,8 @@ fails the comparison, and so does any difference, which stops the flow.
 Results
 -------
 
-These figures come from the run of ``.ci/run`` on a clean clone on 2026-12-22 at 22:45 UTC,
-on an 8-core machine with NUM_CORES = 4: the flow's report, the routed item of
+These figures come from the run of ``.ci/run`` on a clean clone on 2026-12-23 at 00:29 UTC,
+after the re-sizing of the ring stages, on an 8-core machine with NUM_CORES = 4: the flow's report, the routed item of
 ``signoff run`` and the stage times that ``make check`` prints.
 
 .. list-table::
@@ -240,14 +240,14 @@ on an 8-core machine with NUM_CORES = 4: the flow's report, the routed item of
      - 97: 21 ``fr_`` cells, and 76 kit cells (31 inverters, 2 buffers, 16 OR2, 16 A22OI,
        4 NAND2, 4 NOR2, 3 tie cells)
    * - cell area
-     - 1031 um2, of which 448.2 um2 is ``fr_`` cells
+     - 1161 um2, of which 578.8 um2 is ``fr_`` cells
    * - fill cells added
-     - 700
+     - 695
    * - die
-     - 142.56 um by 142.38 um, core utilisation 10 percent
+     - 142.56 um by 142.38 um, core utilisation 12 percent
    * - netlist comparison
      - passes after synthesis, floorplan, placement, CTS, routing and finish
    * - kit DRC and LVS of the merged GDS
      - no violation, 640 devices match (routed item)
    * - flow time
-     - 78 s wall, 165 s CPU, netlist comparisons included
+     - 61 s wall, 143 s CPU, netlist comparisons included

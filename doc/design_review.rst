@@ -159,9 +159,9 @@ Findings
      - The budget is kept per stage in core-minutes and characterisation is trimmed first.
        CI does not fail on CPU time, because these machines are noisy, and the sum is read
        at every landing.
-     - stage times printed by ``.ci/run``: 676 s wall and 1743 s CPU (29 core-minutes) in
-       the clean-clone run of 2026-12-22 at 22:45 UTC, of which the ring bench took 260 s
-       at tt and 218 s at ss
+     - stage times printed by ``.ci/run``: 614 s wall and 1734 s CPU (29 core-minutes) in
+       the clean-clone run of 2026-12-23 at 00:29 UTC, of which characterisation took 920 s
+       and the ring bench 230 s at tt and 211 s at ss
    * - R14
      - Fixed tt setup and hold windows in the register model miss violations at ss, where
        the kit's flip-flop setup grows from 112 to 191 ps. An SDF entry that matches no

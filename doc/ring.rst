@@ -61,7 +61,7 @@ The ring bench (``benches/ring.sp``) releases both resets at 1 ns and times each
 writes for the routed block, with Magic's coupling capacitance, at the specification's
 corners. ``ring_speedup`` is the custom frequency over the reference frequency.
 
-.. list-table:: Ring bench, ``signoff run`` of 2026-12-23 after the re-sizing, beside the clean-clone ``.ci/run`` of 2026-12-22 at 22:45 UTC before it
+.. list-table:: Ring bench in the clean-clone ``.ci/run`` of 2026-12-23 at 00:29 UTC after the re-sizing, beside the one of 2026-12-22 at 22:45 UTC before it
    :header-rows: 1
 
    * - Figure
@@ -100,9 +100,9 @@ The bench's time step is capped at 10 ps. Before the re-sizing, the same tt run 
 figures were 0.25 and 0.20 percent low. That check took 2170 s of CPU, against about 250 s
 at 10 ps.
 
-One ring bench run took 260 s of ngspice analysis at tt and 218 s at ss, on one thread
-each, in the clean-clone run before the re-sizing, whose total was 676 s wall and 1743 s
-CPU. ``make check`` prints these times after the sign-off run. The extracted block holds
+One ring bench run took 230 s of ngspice analysis at tt and 211 s at ss, on one thread
+each, in the clean-clone ``.ci/run`` of 2026-12-23 at 00:29 UTC after the re-sizing, whose
+total was 614 s wall and 1734 s CPU (29 core-minutes). ``make check`` prints these times after the sign-off run. The extracted block holds
 about 6000 coupling capacitors, and with ngspice's default
 sparse solver a run spent 81 percent of its time factoring the matrix. The sign-off
 configuration therefore selects KLU, which took a 1.5 ns run from 77 s to 13 s of CPU.
