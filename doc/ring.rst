@@ -95,10 +95,10 @@ the 2500 MHz is missed. The re-sizing of the ring stages (see below) made the cu
 1 percent, because the block was placed and routed again around the wider stages. Note
 that the custom ring keeps its lead at ss, where both rings slow by about the same factor.
 
-The bench's time step is capped at 10 ps. Before the re-sizing, the same tt run capped at
-1 ps gave 1608.1 MHz for the custom ring and 999.9 MHz for the reference ring, so the 10 ps
-figures were 0.25 and 0.20 percent low. That check took 2170 s of CPU, against about 250 s
-at 10 ps.
+The bench's time step is capped at 10 ps. The same tt run capped at 1 ps gave 2055.2 MHz
+for the custom ring and 1009.5 MHz for the reference ring after the re-sizing, so the
+10 ps figures are 0.34 and 0.20 percent low (before the re-sizing, 0.25 and 0.20 percent).
+The 1 ps run took 2215 s of CPU, against about 230 s at 10 ps.
 
 One ring bench run took 230 s of ngspice analysis at tt and 211 s at ss, on one thread
 each, in the clean-clone ``.ci/run`` of 2026-12-23 at 00:29 UTC after the re-sizing, whose
