@@ -436,7 +436,9 @@ The test requires the following:
 In a passing run with the re-sized models every stage toggles 64 or 65 times (run of
 2026-12-23). Run the test alone with ``make reset-state``, which takes about 1 s.
 ``make unit`` runs it with the other tests, together with the failing cases below, each of
-which the testbench must fail.
+which the testbench must fail. Each case is a patch that the test applies to a copy of
+``block/fr_trng/fr_trng.v``, so the cases follow the block, and a case that no longer
+applies fails the test.
 
 .. list-table:: Failing cases of the reset-state test
    :header-rows: 1
@@ -444,13 +446,13 @@ which the testbench must fail.
    * - Case
      - Fault
      - Failure
-   * - ``tests/cases/reset_state/open_input.v``
+   * - ``tests/cases/reset_state/open_input.patch``
      - the F input of ring_9 is open
      - ring[9] is X in reset
-   * - ``tests/cases/reset_state/closed_wrong.v``
+   * - ``tests/cases/reset_state/closed_wrong.patch``
      - ring_0 takes F from ring_1 and R from ring_15
      - the ring stops after a few firings, ring[0] never toggles
-   * - ``tests/cases/reset_state/sample_clock.v``
+   * - ``tests/cases/reset_state/sample_clock.patch``
      - an input sample_clk that the table does not name
      - refused before simulation
    * - the lost_token fault of ``signoff run``
@@ -458,5 +460,5 @@ which the testbench must fail.
      - ring[3] and ring[5] keep their unknown power-up values in reset
 
 Note that the test does not check the order of the stages. In
-``tests/cases/reset_state/skipped_stage.v`` ring_0 takes F from ring_14, past ring_15, and
+``tests/cases/reset_state/skipped_stage.patch`` ring_0 takes F from ring_14, past ring_15, and
 the test still passes. The case stays in as a listed miss, which pytest reports as XFAIL.

@@ -20,3 +20,23 @@ def pdk_root():
     if not root:
         pytest.fail("PDK_ROOT is not set")
     return root
+
+
+@pytest.fixture
+def broken_block(tmp_path):
+    """Write a copy of fr_trng's netlist with a test case's patch applied; returns its path."""
+    import shutil
+    import subprocess
+
+    def apply(case):
+        if not shutil.which("patch"):
+            pytest.fail("patch is not on PATH")
+        patch = ROOT / "tests" / "cases" / "reset_state" / f"{case}.patch"
+        netlist = tmp_path / f"{case}.v"
+        result = subprocess.run(["patch", "--fuzz=0", "--no-backup-if-mismatch", "-o", str(netlist),
+                                 str(ROOT / "block" / "fr_trng" / "fr_trng.v"), str(patch)],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            pytest.fail(f"{patch.name} no longer applies to fr_trng.v:\n{result.stdout}{result.stderr}")
+        return netlist
+    return apply

@@ -11,7 +11,6 @@ from cocotb_tools.runner import get_runner
 from fickle_ring.resetstate import ResetStateError, drive_faults, input_ports
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases" / "reset_state"
 NETLIST = ROOT / "block" / "fr_trng" / "fr_trng.v"
 KIT_MODELS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "verilog" / "sg13g2_stdcell.v"
 TIME_LIMIT_S = 300
@@ -94,26 +93,26 @@ def test_block_netlist(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("case, reason", [
-    ("open_input.v", "ring[9] = x (expected 1)"),
-    ("closed_wrong.v", "ring[0] made 0 of the 20 toggles needed"),
+    ("open_input", "ring[9] = x (expected 1)"),
+    ("closed_wrong", "ring[0] made 0 of the 20 toggles needed"),
 ])
-def test_broken_netlist_fails(tmp_path, monkeypatch, capfd, case, reason):
-    verdicts = run_bench(CASES / case, tmp_path, monkeypatch)
+def test_broken_netlist_fails(tmp_path, monkeypatch, capfd, broken_block, case, reason):
+    verdicts = run_bench(broken_block(case), tmp_path, monkeypatch)
     output = capfd.readouterr().out
     assert list(verdicts) == ["reset_state"], verdicts
     assert verdicts["reset_state"][0] == "failure", verdicts
     assert reason in verdicts["reset_state"][1] and reason in output
 
 
-def test_undriven_input_fails(tmp_path, monkeypatch):
+def test_undriven_input_fails(tmp_path, monkeypatch, broken_block):
     with pytest.raises(ResetStateError, match="input sample_clk is not in the drive table"):
-        run_bench(CASES / "sample_clock.v", tmp_path, monkeypatch)
+        run_bench(broken_block("sample_clock"), tmp_path, monkeypatch)
 
 
 # The bench does not check the order of the stages, so this broken ring passes. The case
 # stays in as a listed miss.
 @pytest.mark.xfail(reason="listed miss: the reset-state test does not check the order of the ring stages",
                    strict=False)
-def test_skipped_stage_fails(tmp_path, monkeypatch):
-    verdicts = run_bench(CASES / "skipped_stage.v", tmp_path, monkeypatch)
+def test_skipped_stage_fails(tmp_path, monkeypatch, broken_block):
+    verdicts = run_bench(broken_block("skipped_stage"), tmp_path, monkeypatch)
     assert verdicts["reset_state"][0] == "failure", verdicts

@@ -19,8 +19,8 @@ def test_block_inputs_match_the_table():
     assert drive_faults(inputs) == []
 
 
-def test_undriven_input_is_reported():
-    inputs = input_ports(CASES / "sample_clock.v")
+def test_undriven_input_is_reported(broken_block):
+    inputs = input_ports(broken_block("sample_clock"))
     assert drive_faults(inputs) == ["input sample_clk is not in the drive table and would float"]
 
 
