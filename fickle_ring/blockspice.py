@@ -1,11 +1,11 @@
 """SPICE schematic of a block from its netlist."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from fickle_ring import netcompare
+from fickle_ring.cdl import CdlError, logical_lines
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -21,33 +21,25 @@ def subcircuit_ports(paths):
         path = Path(path)
         if not path.is_file():
             raise SchematicError(f"{path}: no such SPICE file")
-
-        # join continuation lines before reading the headers
-        text = re.sub(r"\n\+", " ", path.read_text())
-        for line in text.splitlines():
-            fields = line.split()
-            if len(fields) >= 2 and fields[0].lower() == ".subckt":
-                ports[fields[1]] = [field for field in fields[2:] if "=" not in field]
+        try:
+            for _, line in logical_lines(path):
+                fields = line.split()
+                if len(fields) >= 2 and fields[0].lower() == ".subckt":
+                    ports[fields[1]] = [field for field in fields[2:] if "=" not in field]
+        except CdlError as error:
+            raise SchematicError(str(error)) from None
     return ports
 
 
-def module_ports(path, module):
-    """Port names in the order of the module header."""
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
-    match = re.search(rf"\bmodule\s+{re.escape(module)}\s*\(([^)]*)\)", text)
-    if not match:
-        raise SchematicError(f"{path}: no port list for module {module}")
-    return [name.strip() for name in match.group(1).split(",") if name.strip()]
+def write(netlist, masters, source_name="", generator="fickle_ring/blockspice.py"):
+    """Text of a .subckt for the netlist, with VDD and VSS on every instance.
 
-
-def write(netlist, ports, masters, source_name="", generator="fickle_ring/blockspice.py"):
-    """Text of a .subckt for the netlist, with VDD and VSS on every instance."""
-    bus_ports = [port for port in netlist.ports if "[" in port]
+    The ports keep the order of the module header, which is the order that Yosys reports.
+    """
+    ports = list(netlist.ports)
+    bus_ports = [port for port in ports if "[" in port]
     if bus_ports:
         raise SchematicError(f"bus ports are not written yet: {', '.join(bus_ports)}")
-    if sorted(ports) != sorted(netlist.ports):
-        raise SchematicError(f"the header's ports ({' '.join(ports)}) are not the module's "
-                             f"({' '.join(sorted(netlist.ports))})")
 
     lines = [f"* {netlist.module}, written by {generator}" + (f" from {source_name}" if source_name else ""),
              "", f".subckt {netlist.module} {' '.join(ports + list(SUPPLIES))}"]
@@ -84,15 +76,14 @@ def main(argv=None):
 
     try:
         netlist = netcompare.read(arguments.netlist)
-        ports = module_ports(arguments.netlist, netlist.module)
         masters = subcircuit_ports(arguments.spice)
-        text = write(netlist, ports, masters, source_name=str(arguments.netlist))
+        text = write(netlist, masters, source_name=str(arguments.netlist))
     except (SchematicError, netcompare.NetlistError) as error:
         sys.exit(f"blockspice: {error}")
 
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     arguments.output.write_text(text)
-    print(f"{arguments.output}: {netlist.module}, {len(netlist.instances)} instances, {len(ports)} ports")
+    print(f"{arguments.output}: {netlist.module}, {len(netlist.instances)} instances, {len(netlist.ports)} ports")
 
 
 if __name__ == "__main__":
