@@ -267,28 +267,17 @@ def subckt(stage, sizes, name, variant=False):
 
 def ring_loads(path=SPEF):
     """Total capacitance of ring[0] to ring[15] in F, from the block's SPEF."""
-    if not path.is_file():
-        raise StudyError(f"{path} is missing; run 'make block'")
-    names, loads, unit = {}, {}, 1e-12
-    mapping = False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "*C_UNIT":
-            unit = float(words[1]) * {"PF": 1e-12, "FF": 1e-15}[words[2].upper()]
-        elif words[0] == "*NAME_MAP":
-            mapping = True
-        elif mapping and len(words) == 2 and words[0].startswith("*") and words[0][1:].isdigit():
-            names[words[0]] = words[1]
-        elif words[0] == "*D_NET":
-            mapping = False
-            match = re.fullmatch(r"ring\[(\d+)\]", names.get(words[1], words[1]))
-            if match:
-                loads[int(match.group(1))] = float(words[2]) * unit
-    if sorted(loads) != list(range(STAGES)):
-        raise StudyError(f"{path}: found ring nets {sorted(loads)}, not 0 to {STAGES - 1}")
-    return [loads[index] for index in range(STAGES)]
+    sys.path.insert(0, str(ROOT))
+    from fickle_ring.ringestimate import EstimateError, wire_capacitance
+
+    try:
+        totals = wire_capacitance(path)
+    except EstimateError as error:
+        raise StudyError(f"{error}; run 'make block'") from None
+    missing = [index for index in range(STAGES) if f"ring[{index}]" not in totals]
+    if missing:
+        raise StudyError(f"{path}: no ring nets {missing}")
+    return [totals[f"ring[{index}]"] * 1e-12 for index in range(STAGES)]
 
 
 def ring_net_capacitance(kinds=None):
