@@ -62,10 +62,6 @@ def reset_faults(values):
             for stage, value in enumerate(values) if value != expected(stage)]
 
 
-def unknown_stages(values):
-    return [stage for stage, value in enumerate(values) if value not in "01"]
-
-
 def toggle_faults(counts, minimum=MIN_TOGGLES):
     """Stages that toggled fewer than minimum times."""
     return [f"ring[{stage}] made {count} of the {minimum} toggles needed"

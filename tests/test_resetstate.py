@@ -5,7 +5,7 @@ import pytest
 
 from fickle_ring.resetstate import (DRIVE, MIN_TOGGLES, STAGES, ResetStateError, Watch,
                                     drive_faults, expected, input_ports, reset_faults,
-                                    stage_values, unknown_stages)
+                                    stage_values)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "reset_state"
@@ -53,7 +53,7 @@ def test_stage_off_the_pattern_fails(stage, value):
 def test_stage_values_run_from_stage_0():
     # a [15:0] vector prints ring[15] first
     assert stage_values("0" * 15 + "1") == "1" + "0" * 15
-    assert unknown_stages(stage_values("X" + "0" * 14 + "Z")) == [0, 15]
+    assert stage_values("X" + "0" * 14 + "Z") == "z" + "0" * 14 + "x"
 
 
 @pytest.mark.parametrize("text", ["1100" * 3, "1100" * 5, ""])
