@@ -159,7 +159,8 @@ Area
 ----
 
 Cell area is the placement area, sites times the 3.78 um height. The figures come from the
-lvs figures ``CELL.area_um2`` of ``signoff run signoff/fickle_ring.toml`` on 2026-12-22.
+lvs figures ``CELL.area_um2`` of ``signoff run signoff/fickle_ring.toml`` in the clean-clone
+``.ci/run`` of 2026-12-23 at 00:50 UTC.
 
 .. list-table::
    :header-rows: 1

@@ -102,10 +102,13 @@ The 1 ps run took 2215 s of CPU, against about 230 s at 10 ps.
 
 One ring bench run took 230 s of ngspice analysis at tt and 211 s at ss, on one thread
 each, in the clean-clone ``.ci/run`` of 2026-12-23 at 00:29 UTC after the re-sizing, whose
-total was 614 s wall and 1734 s CPU (29 core-minutes). ``make check`` prints these times after the sign-off run. The extracted block holds
-about 6000 coupling capacitors, and with ngspice's default
-sparse solver a run spent 81 percent of its time factoring the matrix. The sign-off
-configuration therefore selects KLU, which took a 1.5 ns run from 77 s to 13 s of CPU.
+total was 614 s wall and 1734 s CPU (29 core-minutes). ``make check`` prints these times
+after the sign-off run.
+
+The extracted block holds about 6000 coupling capacitors. In a 1.5 ns tt run of the ring
+bench deck with ngspice's ``acct`` option (2026-12-22, before the re-sizing), the default
+sparse solver spent 81 percent of the run factoring the matrix, and KLU took the same run
+from 77 s to 13 s of CPU, so the sign-off configuration selects KLU.
 
 Settling after release
 ----------------------
@@ -209,8 +212,9 @@ sites to 14, 18 and 22 sites, and the 16 stages from 200 to 272 sites.
 
 The bench gains 27.7 percent at tt and 28.9 percent at ss, against the study ring's 33 and
 34 percent, because the study kept the old routed wire loads while the wider stages
-lengthen the ring nets. The Liberty estimate below sees 11.4 to 17.0 fF on a ring net
-after the re-sizing, against 7.7 to 12.3 fF before.
+lengthen the ring nets. The Liberty estimate below, in the clean-clone ``.ci/run`` of each
+state, sees 11.4 to 17.0 fF on a ring net after the re-sizing, against 7.7 to 12.3 fF
+before.
 
 Token count
 -----------
