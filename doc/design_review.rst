@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
 the plan, each hunting one kind of failure (ordinary operation, limits and mode changes,
 budgets). Their figures came from short ngspice runs on schematic approximations and from
 the OpenROAD flow scripts. A second reading of the plan and the specification added the
-cases S1 to S3, and a review of the parts changed after it added R12 to R16. The plan was changed for every finding that held, and no limit of the
+cases S1 to S3, and a review of the parts changed after it added R12 to R16. A review of the
+parts added for the clocked cell, the sampler, the FIFO bench and the views added R17 to R21. The plan was changed for every finding that held, and no limit of the
 specification was eased.
 
 Findings
@@ -194,6 +195,88 @@ Findings
      - ring variant study of 2026-12-22 (:doc:`ring`): ahead of the old stage by 10.1
        percent at tt and 9.2 percent at ss with the wire load, behind the re-sized stage
        by 3.1 and 2.9 percent, so it is not built
+
+   * - R17
+     - Icarus misreads OpenSTA's SDF of a double-edge flip-flop. Both CLK-to-Q lines come
+       out as plain ``IOPATH CLK Q``, so the falling edge runs with the rising edge's delay
+       and no message. The default ``(min::max)`` triple is skipped silently, and a
+       TIMINGCHECK block warns once for every fr_detff_1.
+     - serious
+     - The SDF is written with the typical value and the CLK-to-Q lines with their edges.
+       TIMINGCHECK blocks are left out, because the model takes its windows from the
+       Liberty. Icarus runs with ``-gspecify -ginterconnect`` and every other SDF warning
+       fails the run.
+     - not built yet (fr_detff_1 and the FIFO testbench)
+   * - R18
+     - A sampler check that judges the ring stage fails a good sampler. D is the stage
+       through an inverter, and it moves 34 ps (tt) to 55 ps (ss) after the stage, so
+       about 14 percent of the counted edges at ss would fall inside the real setup window.
+     - serious
+     - sampler.mismatches judges the level and steadiness of the flip-flop's D net, with
+       that corner's Liberty setup and hold at the measured slews, and reads random_bit
+       just before the next edge.
+     - not built yet (the sampler)
+   * - R19
+     - The constraint bench did not fit the CI budget. 256 fr_detff_1 searches of about 12
+       runs and 1024 release-window searches add 50 to 60 core-minutes.
+     - serious
+     - Release windows only for the data edge that races, at the fastest slew pair.
+       fr_detff_1 searches start from the neighbouring grid point with a narrow bracket,
+       and the searches of one grid point share one ngspice process. The bench has a
+       budget of 8 core-minutes.
+     - not built yet (the constraint bench)
+   * - R20
+     - A 10 percent push-out cannot define a release window where Q must not move (fr_c2r_1
+       with A and B high and B falling before RESET_B rises), and a rising data edge does
+       not race at all.
+     - minor
+     - A glitch bound where Q must stand, the push-out of the control-to-Q delay where Q
+       moves, racing edges only, and one point compared with a second simulation.
+     - not built yet (the constraint bench)
+   * - R21
+     - Net labels that let the kit's KLayout deck pair the midpoints of fr_c2r_1 stop the
+       LEF writer, which took every Metal1 label as a pin.
+     - minor
+     - The LEF writer takes the pins from the schematic's port list, and every other label
+       must name a net of the schematic.
+     - ``tests/test_lef.py``, with a misspelt label and a net label on a pin's Metal1
+
+Found in a user's flow
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The kit's KLayout LVS deck, run with its default options, failed fr_c2r_1. It paired
+       the network midpoints from an ambiguous group (``$4`` with ``M1``) and then found
+       devices that did not match, while Magic and netgen matched the same cell. The CDL
+       test ran the deck on fr_c2_1 only.
+     - serious
+     - Every C-element core labels its midpoints m1, m2, n1 and n2 on their Metal1 jumpers,
+       as the schematics name them. The labels are not ports.
+     - ``tests/test_cdl.py`` runs the deck on every cell with its default options, and a
+       copy of the CDL with the gate of one fr_c2r_1 device moved from B to A must fail
+   * - U2
+     - The LEF gave no antenna data, so OpenROAD's check_antennas counted no gate behind an
+       ``fr_`` pin and passed any wire that ended on one.
+     - serious
+     - The LEF writer adds ANTENNAGATEAREA to every input and ANTENNADIFFAREA to every
+       output, computed from the layout (:doc:`views`).
+     - ``tests/test_lef.py``, by hand sums on fr_c2_1 and against the kit's own LEF on four
+       kit cells; lef and rebuilt items of ``signoff run``
+   * - U3
+     - The block flow skipped antenna repair and nothing checked antennas on fr_trng.
+     - serious
+     - The block flow runs check_antennas after routing and fails on any violation
+       (:doc:`block`).
+     - the block flow and its planted case
 
 Found while drawing and simulating
 ----------------------------------

@@ -118,6 +118,55 @@ A path is written ``(A => Q)`` for a positive-unate arc and ``(R -=> Q)`` for a
 negative-unate one. Compile with ``iverilog -gspecify`` and annotate SDF from your own
 routed block for real delays.
 
+LEF
+---
+
+Each abstract gives the cell's size on CoreSite, its pins on Metal1 and the rest of its
+Metal1 and Metal2 as obstruction. The pins and their order are the schematic's ports. A
+C-element also carries labels that are not pins (m1, m2, n1 and n2 on its midpoint
+jumpers), and the writer stops on any label that names neither a port nor a net of the
+schematic.
+
+The pins carry antenna data in the kit's form, so that OpenROAD's antenna check and repair
+count the gates behind them:
+
+.. code-block:: text
+
+   PIN A
+     DIRECTION INPUT ;
+     USE SIGNAL ;
+     ANTENNAMODEL OXIDE1 ;
+       ANTENNAGATEAREA 0.338 LAYER Metal1 ;
+
+Both figures are computed from the GDS. The writer follows the pin's net from its Metal1
+through Via1 and Metal2, Cont, GatPoly and the diffusion between gates. ANTENNAGATEAREA on
+an input is the area of GatPoly over Activ on that net, and ANTENNADIFFAREA on an output
+is the area of the diffusion that the net contacts (the drains). The same rule applied to
+the kit's sg13g2_inv_1, sg13g2_a22oi_1, sg13g2_mux2_1 and sg13g2_dfrbp_1 gives the
+figures of the kit's own LEF to their last decimal (0.0001 um²), which a unit test checks.
+
+.. list-table:: Antenna data
+   :header-rows: 1
+
+   * - Cell
+     - Inputs, gate area (um²)
+     - Output Q, drain area (um²)
+   * - fr_c2_1
+     - A 0.338, B 0.338
+     - 0.682
+   * - fr_c2r_1
+     - A 0.338, B 0.338, RESET_B 0.164
+     - 0.682
+   * - fr_strs_1
+     - F 0.452, R 0.494
+     - 0.917
+   * - fr_strsr_1
+     - F 0.452, R 0.494, RESET_B 0.289
+     - 1.069
+   * - fr_strss_1
+     - F 0.452, R 0.494, SET_B 0.637
+     - 1.243
+
 CDL
 ---
 
@@ -128,8 +177,15 @@ library, hand the deck this file together with the kit's sg13g2_stdcell CDL:
 .. code-block:: sh
 
    $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
-       --layout=fr_c2_1.gds --netlist=cdl/fickle_ring.cdl --topcell=fr_c2_1 --run_mode=deep
+       --layout=fr_c2_1.gds --netlist=cdl/fickle_ring.cdl --topcell=fr_c2_1
 
 Note that ``run_lvs.py`` exits with 0 even when the netlists differ, so read its last
-lines. A unit test runs the deck on fr_c2_1 and requires a match, and a copy with one
-width changed must not match.
+lines.
+
+The deck pairs the two midpoints of a C-element network from an ambiguous group, and
+without help it paired them wrongly in fr_c2r_1 while Magic and netgen matched the same
+cell. The layouts therefore name the midpoints with labels, as the schematics do. A unit
+test runs the deck with its default options on every cell of the library and requires
+"Comparison mode: PASS". A copy of the CDL with one width changed in fr_c2_1, and a copy
+with the gate of one fr_c2r_1 device moved from B to A, must not match. All five cells
+matched in ``make unit`` on 2026-12-23, each in about 3 s.

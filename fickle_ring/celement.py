@@ -131,10 +131,19 @@ def draw(cell, x0, wn, wp, wn_out, wp_out, reset=False, output=True):
               r(x + CUT), r(top + ENDCAP) if metal_top is None else metal_top)
 
     # jumpers: m1 and n1 beside the gap, m2 and n2 beside the rails
-    paint("metal1", cuts[0], N_LANE[0], r(cuts[3] + CUT), N_LANE[1])
-    paint("metal1", cuts[0], P_LANE[0], r(cuts[3] + CUT), P_LANE[1])
-    paint("metal1", cuts[2], LOW_LANE[0], r(cuts[5] + CUT), LOW_LANE[1])
-    paint("metal1", cuts[2], UP_LANE[0], r(cuts[5] + CUT), UP_LANE[1])
+    lanes = {
+        "m1": (cuts[0], N_LANE[0], r(cuts[3] + CUT), N_LANE[1]),
+        "n1": (cuts[0], P_LANE[0], r(cuts[3] + CUT), P_LANE[1]),
+        "m2": (cuts[2], LOW_LANE[0], r(cuts[5] + CUT), LOW_LANE[1]),
+        "n2": (cuts[2], UP_LANE[0], r(cuts[5] + CUT), UP_LANE[1]),
+    }
+    for lane in lanes.values():
+        paint("metal1", *lane)
+
+    # Name the midpoints as the schematics do. The kit's KLayout LVS deck otherwise pairs
+    # them from an ambiguous group and can swap m1 with m2 and n1 with n2.
+    for net, lane in lanes.items():
+        cell.label(net, *lane)
 
     # gate contacts in the middle row: B on the first gate, A on the second, Q on the third
     pads = {}

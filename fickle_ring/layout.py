@@ -48,6 +48,7 @@ class Cell:
         self.shapes = []
         self.labels = []
         self.pins = {}
+        self.net_labels = []
 
     def paint(self, layer, x1, y1, x2, y2):
         if layer not in LAYERS:
@@ -63,6 +64,11 @@ class Cell:
         check_grid(f"{self.name}: pin {name}", x1, y1, x2, y2)
         self.labels.append((name, x1, y1, x2, y2))
         self.pins[name] = {"direction": direction, "use": use}
+
+    def label(self, name, x1, y1, x2, y2):
+        """Name an inner net on its Metal1 with a label that is not a port."""
+        check_grid(f"{self.name}: label {name}", x1, y1, x2, y2)
+        self.net_labels.append((name, x1, y1, x2, y2))
 
     def supply_pins(self):
         """Label both rails as the last ports, VDD then VSS."""
@@ -115,6 +121,9 @@ class Cell:
             lines.append(f"box {fmt(x1)}um {fmt(y1)}um {fmt(x2)}um {fmt(y2)}um")
             lines.append(f"label {name} c metal1")
             lines.append(f"port make {index}")
+        for name, x1, y1, x2, y2 in self.net_labels:
+            lines.append(f"box {fmt(x1)}um {fmt(y1)}um {fmt(x2)}um {fmt(y2)}um")
+            lines.append(f"label {name} c metal1")
 
         # boundary and pSD bands as cell properties
         lines.append(f'property FIXED_BBOX "0 0 {fmt(self.width)} {fmt(self.height)}"')

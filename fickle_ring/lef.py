@@ -5,13 +5,18 @@ import sys
 from pathlib import Path
 
 from fickle_ring import ROOT
+from fickle_ring.cdl import CdlError, read_schematic
 from fickle_ring.draw import DrawError, load_description
 from fickle_ring.template import TemplateError, load_template
 from fickle_ring.gds import read_cell
 
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
 METAL1_PIN = (8, 2)
+VIA1 = (19, 0)
 METAL2 = (10, 0)
 BOUNDARY = (189, 4)
 
@@ -28,6 +33,10 @@ def um(value):
     return "0" if text == "-0" else text
 
 
+def area(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
 def rectangles(region, dbu):
     out = []
     for polygon in region.merged().each():
@@ -39,8 +48,47 @@ def rectangles(region, dbu):
     return sorted(out, key=lambda r: (r[1], r[0]))
 
 
-def abstract(gds, name, pins, site):
-    """Return the LEF MACRO text of cell 'name' in 'gds'; pins maps name to direction and use."""
+def antenna_areas(layer, metal, db):
+    """Return (gate area, drain diffusion area) in dbu^2 that a Metal1 net reaches.
+
+    The net is followed through Via1 and Metal2, Cont and GatPoly, and Cont and the
+    diffusion between gates.
+    """
+    layers = {}
+    for label, spec in (("Activ", ACTIV), ("GatPoly", GATPOLY), ("Cont", CONT)):
+        layers[label] = layer(spec)
+        if layers[label].is_empty():
+            raise LefError(f"no {label} {spec[0]}/{spec[1]} in the layout")
+    activ, poly, cont = layers["Activ"], layers["GatPoly"], layers["Cont"]
+    diffusion = (activ - poly).merged()
+    metal1, via1, metal2 = layer(METAL1).merged(), layer(VIA1), layer(METAL2).merged()
+
+    # grow the net until no layer adds a shape
+    net = {"metal1": metal.merged(), "metal2": db.Region(), "poly": db.Region(),
+           "diffusion": db.Region()}
+    while True:
+        cuts = cont.interacting(net["metal1"])
+        vias = via1.interacting(net["metal1"]) + via1.interacting(net["metal2"])
+        grown = {
+            "metal1": metal1.interacting(net["metal1"] + vias + cont.interacting(
+                net["poly"] + net["diffusion"])),
+            "metal2": metal2.interacting(vias),
+            "poly": poly.merged().interacting(cuts),
+            "diffusion": diffusion.interacting(cuts),
+        }
+        if all(grown[key].area() == net[key].area() for key in net):
+            break
+        net = {key: net[key] + grown[key] for key in net}
+        net = {key: region.merged() for key, region in net.items()}
+    return (net["poly"] & activ).area(), net["diffusion"].area()
+
+
+def abstract(gds, name, pins, site, nets=()):
+    """Return the LEF MACRO text of cell 'name' in 'gds'.
+
+    pins maps each port to its direction and use, in port order. A label that is no
+    pin must name one of nets, the inner nets of the schematic.
+    """
     import klayout.db as db
 
     layout, cell = read_cell(gds, name, LefError)
@@ -77,24 +125,45 @@ def abstract(gds, name, pins, site):
                 labels.setdefault(text.string, text.position())
             iterator.next()
 
-    unknown = sorted(set(labels) - set(pins))
+    unknown = sorted(set(labels) - set(pins) - set(nets))
     if unknown:
-        raise LefError(f"{gds}: labels {', '.join(unknown)} are not pins of {name}")
+        raise LefError(f"{gds}: labels {', '.join(unknown)} name no port or net of {name}")
     missing = sorted(set(pins) - set(labels))
     if missing:
         raise LefError(f"{gds}: pins {', '.join(missing)} of {name} have no Metal1 label")
 
-    pin_metal = {}
-    used = db.Region()
-    for pin, point in labels.items():
+    def under(label):
+        point = labels[label]
         shape = metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
         if shape.is_empty():
-            raise LefError(f"{gds}: label {pin} at ({point.x * dbu:.3f}, {point.y * dbu:.3f}) "
-                           f"is not on Metal1")
+            raise LefError(f"{gds}: label {label} at ({point.x * dbu:.3f}, "
+                           f"{point.y * dbu:.3f}) is not on Metal1")
+        return shape
+
+    pin_metal = {}
+    used = db.Region()
+    for pin in pins:
+        shape = under(pin)
         if not (used & shape).is_empty():
             raise LefError(f"{gds}: pin {pin} shares its Metal1 with another pin")
         used += shape
         pin_metal[pin] = shape
+    for net in sorted(set(labels) - set(pins)):
+        if not (under(net) & used).is_empty():
+            raise LefError(f"{gds}: net label {net} sits on the Metal1 of a pin")
+
+    # antenna data of the signal pins, in um2
+    antenna = {}
+    for pin, meta in pins.items():
+        if meta["use"] != "signal":
+            continue
+        gate, drain = antenna_areas(layer, pin_metal[pin], db)
+        gate, drain = gate * dbu * dbu, drain * dbu * dbu
+        if meta["direction"] == "input" and gate <= 0:
+            raise LefError(f"{gds}: input {pin} of {name} reaches no gate")
+        if meta["direction"] == "output" and drain <= 0:
+            raise LefError(f"{gds}: output {pin} of {name} reaches no drain diffusion")
+        antenna[pin] = (gate, drain)
 
     lines = [
         f"MACRO {name}",
@@ -113,6 +182,11 @@ def abstract(gds, name, pins, site):
         ]
         if meta["use"] != "signal":
             lines.append("    SHAPE ABUTMENT ;")
+        elif meta["direction"] == "input":
+            lines += ["    ANTENNAMODEL OXIDE1 ;",
+                      f"      ANTENNAGATEAREA {area(antenna[pin][0])} LAYER Metal1 ;"]
+        elif meta["direction"] == "output":
+            lines.append(f"    ANTENNADIFFAREA {area(antenna[pin][1])} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {um(a)} {um(b)} {um(c)} {um(d)} ;"
                   for a, b, c, d in rectangles(pin_metal[pin], dbu)]
@@ -135,9 +209,17 @@ def abstract(gds, name, pins, site):
 def write(name, gds, out, template=None, cells_dir=ROOT / "cells"):
     template = template or load_template()
     cell = load_description(Path(cells_dir) / f"{name}.py").build(template)
+    schematic = read_schematic(Path(cells_dir) / f"{name}.spice")
+
+    # ports and their order come from the schematic, direction and use from the layout
+    if sorted(cell.pins) != sorted(schematic.ports):
+        raise LefError(f"{name}: the layout's pins {', '.join(cell.pins)} are not the "
+                       f"schematic's ports {', '.join(schematic.ports)}")
+    pins = {port: cell.pins[port] for port in schematic.ports}
+    nets = {net for device in schematic.devices for net in device.terminals} - set(pins)
     site = {"name": template["site"]["name"], "width": template["site"]["width"],
             "height": template["cell"]["height"]}
-    text = abstract(gds, name, cell.pins, site)
+    text = abstract(gds, name, pins, site, nets)
     header = (f"# {name} abstract, generated by fickle_ring/lef.py from its GDS\n"
               "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
@@ -156,7 +238,7 @@ def main(argv=None):
             out = Path(args.out) / f"{name}.lef"
             write(name, Path(args.gds) / f"{name}.gds", out, template)
             print(f"lef: {name} -> {out}", flush=True)
-    except (LefError, DrawError, TemplateError) as error:
+    except (LefError, DrawError, TemplateError, CdlError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
     return 0

@@ -135,11 +135,8 @@ def test_pin_directions_follow_the_kit(pdk_root):
     assert checked > 70
 
 
-@pytest.mark.parametrize("change, outcome", [
-    ("none", "Congratulations! Netlists match."),
-    ("widened", "ERROR : Netlists don't match"),
-])
-def test_kit_lvs_compares_fr_c2_1(tmp_path, pdk_root, change, outcome):
+def run_kit_lvs(tmp_path, pdk_root, cell, netlist):
+    """Run the kit's KLayout LVS deck on one cell with its default options; return its log."""
     python = os.environ.get("PYTHON_EXE")
     if not python or not Path(python).is_file():
         pytest.fail("PYTHON_EXE does not name the Python that has the klayout module")
@@ -148,25 +145,45 @@ def test_kit_lvs_compares_fr_c2_1(tmp_path, pdk_root, change, outcome):
     deck = Path(pdk_root) / LVS
     if not deck.is_file():
         pytest.fail(f"{deck} not found")
-    gds = ROOT / "build" / "gds" / "fr_c2_1.gds"
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
     if not gds.is_file():
         pytest.fail(f"{gds} not found, run 'make cells'")
 
-    # widen the first transistor of fr_c2_1 to show that sizes are compared
-    text = VIEW.read_text()
-    if change == "widened":
-        head, body = text.split(".SUBCKT fr_c2_1", 1)
-        body = re.sub(r"w=\S+", "w=2.000u", body, count=1)
-        text = head + ".SUBCKT fr_c2_1" + body
-    netlist = tmp_path / "fickle_ring.cdl"
-    netlist.write_text(text)
-
     start = time.monotonic()
     result = subprocess.run(
-        [python, str(deck), f"--layout={gds}", f"--netlist={netlist}", "--topcell=fr_c2_1",
-         "--run_mode=deep", f"--run_dir={tmp_path / 'run'}"],
+        [python, str(deck), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={cell}",
+         f"--run_dir={tmp_path / 'run'}"],
         cwd=tmp_path, capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr
-    print(f"lvs: fr_c2_1 with {change} CDL took {time.monotonic() - start:.1f} s")
-    assert result.returncode == 0, log[-3000:]
-    assert outcome in log, log[-3000:]
+    print(f"kit lvs: {cell} against {netlist.name} took {time.monotonic() - start:.1f} s")
+    return result.returncode, log
+
+
+@pytest.mark.parametrize("cell", [path.stem for path in SCHEMATICS])
+def test_kit_lvs_matches_every_cell(tmp_path, pdk_root, cell):
+    code, log = run_kit_lvs(tmp_path, pdk_root, cell, VIEW)
+    assert code == 0, log[-3000:]
+    assert "Comparison mode: PASS (netlists match)" in log, log[-3000:]
+
+
+def changed_view(tmp_path, cell, pattern, replacement):
+    """Copy the CDL view with the first match of pattern in one cell replaced."""
+    head, body = VIEW.read_text().split(f".SUBCKT {cell} ", 1)
+    body, count = re.subn(pattern, replacement, body, count=1, flags=re.M)
+    assert count == 1, f"{pattern} not found in {cell}"
+    netlist = tmp_path / "fickle_ring.cdl"
+    netlist.write_text(head + f".SUBCKT {cell} " + body)
+    return netlist
+
+
+@pytest.mark.parametrize("cell, pattern, replacement", [
+    # widen the first transistor
+    ("fr_c2_1", r"w=\S+", "w=2.000u"),
+    # move the gate of the B device between m1 and s onto A
+    ("fr_c2r_1", r"^(MNB1 m1) B ", r"\1 A "),
+])
+def test_kit_lvs_finds_a_changed_device(tmp_path, pdk_root, cell, pattern, replacement):
+    netlist = changed_view(tmp_path, cell, pattern, replacement)
+    code, log = run_kit_lvs(tmp_path, pdk_root, cell, netlist)
+    assert code == 0, log[-3000:]
+    assert "Comparison mode: FAIL (netlists do not match)" in log, log[-3000:]
