@@ -7,6 +7,8 @@ CONFIG := $(CURDIR)/$(DESIGN)/config.mk
 WORK := $(ROOT)/build/block
 RESULTS := $(WORK)/results/$(PLATFORM)/$(DESIGN)/base
 REPORT_LOG := $(WORK)/logs/$(PLATFORM)/$(DESIGN)/base/6_report.log
+ANTENNA_DEF ?= $(RESULTS)/6_final.def
+ANTENNA_REPORT ?= $(WORK)/reports/$(PLATFORM)/$(DESIGN)/base/antenna_check.rpt
 NETLISTS := $(WORK)/netlists
 SOURCE := $(DESIGN)/$(DESIGN).v
 DONE := $(WORK)/$(DESIGN).done
@@ -15,8 +17,9 @@ CELLS := $(notdir $(basename $(sort $(wildcard $(ROOT)/lef/fr_*.lef))))
 LEF := $(CELLS:%=$(ROOT)/lef/%.lef)
 GDS := $(CELLS:%=$(ROOT)/build/gds/%.gds)
 LIBS := $(ROOT)/lib/fickle_ring_tt.lib $(ROOT)/lib/fickle_ring_ss.lib
+KIT_LEF = $(FLOW_HOME)/platforms/$(PLATFORM)/lef/sg13g2_tech.lef $(FLOW_HOME)/platforms/$(PLATFORM)/lef/sg13g2_stdcell.lef
 INPUTS := $(SOURCE) $(wildcard $(DESIGN)/*.mk $(DESIGN)/*.tcl $(DESIGN)/*.sdc) \
-          write_netlist.tcl liberty_check.tcl Makefile $(ROOT)/fickle_ring/netcompare.py \
+          write_netlist.tcl liberty_check.tcl antenna_check.tcl Makefile $(ROOT)/fickle_ring/netcompare.py \
           $(LEF) $(GDS) $(LIBS)
 
 PYTHON := $(firstword $(wildcard $(ROOT)/.venv/bin/python) python3)
@@ -32,7 +35,7 @@ define compare
 	cd $(ROOT) && $(PYTHON) -m fickle_ring.netcompare $(SOURCE:%=block/%) $(NETLISTS)/$(2).v
 endef
 
-.PHONY: all flow clean FORCE
+.PHONY: all flow antenna-check clean FORCE
 
 all: $(DONE)
 
@@ -63,6 +66,7 @@ flow:
 	$(ORFS) do-route
 	$(call compare,route,5_route)
 	$(ORFS) do-finish
+	$(MAKE) --no-print-directory antenna-check
 	$(ORFS) do-gds
 	$(call compare,final,6_final)
 	@echo "== netcompare of the flow's own 6_final.v"
@@ -72,6 +76,13 @@ flow:
 	@sed -n '/^Cell type report/,/^ *Total/p' $(REPORT_LOG)
 	@echo "odb: $(RESULTS:$(ROOT)/%=%)/6_final.odb"
 	@echo "gds: $(RESULTS:$(ROOT)/%=%)/6_final.gds"
+
+# check the antennas of a routed DEF, by default the flow's final one
+antenna-check:
+	@echo "== antenna check of $(ANTENNA_DEF:$(ROOT)/%=%)"
+	ANTENNA_LEFS="$(KIT_LEF) $(LEF)" ANTENNA_DEF=$(ANTENNA_DEF) ANTENNA_REPORT=$(ANTENNA_REPORT) \
+	  /usr/bin/time -f "== antenna check: %e s wall, %U s user + %S s system CPU" \
+	  openroad -no_init -no_splash -exit antenna_check.tcl
 
 clean:
 	rm -rf $(WORK)
