@@ -145,7 +145,7 @@ hand it the netlist as you wrote it.
      - no repair step resizes or buffers a cell
    * - SKIP_ANTENNA_REPAIR, SKIP_ANTENNA_REPAIR_POST_DRT
      - 1
-     - no diode is inserted
+     - no diode is inserted, and the antenna check below must pass without one
    * - FILL_CELLS
      - sg13g2_fill_1, _2, _4 and _8
      - fill only, no decap
@@ -223,6 +223,58 @@ fails the comparison, and so does any difference, which stops the flow.
      - fail, a tie cell's VSS is open
    * - ``garbled.v``, a missing file
      - fail
+
+Antenna check
+-------------
+
+After the finish stage the block's Makefile checks the antennas of the routed design. The
+script ``block/antenna_check.tcl`` reads the platform's tech and cell LEF, the library's
+``lef/fr_*.lef`` and the flow's ``6_final.def``, and runs OpenROAD's ``check_antennas``
+against the kit's antenna rules. It prints its progress, the counts of net and pin
+violations and the details of every violating net, and it writes those details to
+``build/block/reports/ihp-sg13g2/fr_trng/base/antenna_check.rpt``. Any net or pin violation
+stops the flow.
+
+You can run the check alone on the last routed block, or on any routed DEF:
+
+.. code-block:: sh
+
+   make -C block antenna-check
+   make -C block antenna-check ANTENNA_DEF=/path/to/routed.def
+
+The checker finds the gates behind a pin only through the pin's ANTENNAGATEAREA, so a cell
+without antenna data would let any wire pass. The check therefore fails in these cases as
+well:
+
+* an input pin of a cell in the block has no antenna model
+* a LEF or the DEF is missing or cannot be read
+* a net carries no routing, or an input pin is on no net
+* ``check_antennas`` prints no count of net or pin violations, or a line that the script
+  does not expect
+* the count of violating nets differs from the nets that ``check_antennas`` details
+
+.. list-table:: Test cases of the antenna check
+   :header-rows: 1
+
+   * - Case
+     - Expected
+   * - the routed block as built
+     - pass
+   * - ``tests/cases/antenna/small_gate_area.patch`` on a copy of ``lef/fr_c2_1.lef``,
+       which makes the gate area of pin A 1000 times smaller
+     - fail, with a violation on in_req at pipe_0/A
+   * - a copy of the routed DEF with a Metal1 serpentine of 12 rows across the core added
+       to in_req at the via over pipe_0/A
+     - fail, with a violation on in_req
+   * - a copy of ``lef/fr_strs_1.lef`` without its antenna statements
+     - fail, fr_strs_1/F and fr_strs_1/R have no antenna model
+   * - a missing DEF, a DEF cut off in its nets, a DEF without routing, a DEF with one net
+       left out, a missing LEF
+     - fail
+
+The check passed on the flow run of 2026-12-23 at 02:45 UTC, with no net violation and no
+pin violation, so antenna repair stays off and no antenna diode enters the netlist. The
+check took 0.2 s of that run.
 
 Results
 -------
