@@ -272,9 +272,9 @@ well:
        left out, a missing LEF
      - fail
 
-The check passed on the flow run of 2026-12-23 at 02:45 UTC, with no net violation and no
-pin violation, so antenna repair stays off and no antenna diode enters the netlist. The
-check took 0.2 s of that run.
+The check passed on ``make block`` of 2026-12-23 at 02:48 UTC, with the committed LEF, no
+net violation and no pin violation, so antenna repair stays off and no antenna diode enters
+the netlist. The check took 0.2 s of that run.
 
 Results
 -------

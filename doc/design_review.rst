@@ -276,7 +276,9 @@ Found in a user's flow
      - serious
      - The block flow runs check_antennas after routing and fails on any violation
        (:doc:`block`).
-     - the block flow and its planted case
+     - the antenna check of the block flow, which passed on the routed fr_trng, and
+       ``tests/test_block_antenna.py`` with a gate area 1000 times smaller and a long
+       Metal1 wire planted in copies
 
 Found while drawing and simulating
 ----------------------------------
