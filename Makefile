@@ -1,6 +1,9 @@
 # fickle-ring build
 
 CELLS := fr_c2_1 fr_strs_1 fr_c2r_1 fr_strsr_1 fr_strss_1
+# cells with a clock, drawn, abstracted, extracted and netlisted like CELLS
+CLOCKED := fr_detff_1
+DRAWN := $(CELLS) $(CLOCKED)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fickle_ring.toml
@@ -8,9 +11,9 @@ CONFIG := signoff/fickle_ring.toml
 CORNERS := tt ss
 WORKERS ?= 4
 
-GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+GDS := $(DRAWN:%=build/gds/%.gds)
+LEF := $(DRAWN:%=build/lef/%.lef)
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 FIGURES := build/characterise/figures.json
 LIBS := $(CORNERS:%=build/lib/fickle_ring_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -47,10 +50,10 @@ block: cells $(BLOCK_SCHEMATIC)
 	$(SUBMAKE) -C block
 
 # schematic of fr_trng for its extraction, from the source netlist and never from the layout
-$(BLOCK_SCHEMATIC): block/fr_trng/fr_trng.v fickle_ring/blockspice.py fickle_ring/netcompare.py $(CELLS:%=cells/%.spice) $(VENV)/.installed
-	$(PYTHON) -m fickle_ring.blockspice $< $@ $(CELLS:%=--spice cells/%.spice) --spice $(KIT_SPICE)
+$(BLOCK_SCHEMATIC): block/fr_trng/fr_trng.v fickle_ring/blockspice.py fickle_ring/netcompare.py $(DRAWN:%=cells/%.spice) $(VENV)/.installed
+	$(PYTHON) -m fickle_ring.blockspice $< $@ $(DRAWN:%=--spice cells/%.spice) --spice $(KIT_SPICE)
 
-build/gds/%.gds: cells/%.py fickle_ring/layout.py fickle_ring/celement.py fickle_ring/draw.py fickle_ring/bands.py fickle_ring/gds.py template/template.toml $(VENV)/.installed
+build/gds/%.gds: cells/%.py fickle_ring/layout.py fickle_ring/celement.py fickle_ring/latch.py fickle_ring/draw.py fickle_ring/bands.py fickle_ring/gds.py template/template.toml $(VENV)/.installed
 	$(PYTHON) -m fickle_ring.draw $*
 
 build/lef/%.lef: build/gds/%.gds fickle_ring/lef.py fickle_ring/gds.py
@@ -59,7 +62,7 @@ build/lef/%.lef: build/gds/%.gds fickle_ring/lef.py fickle_ring/gds.py
 build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
 	signoff extract $(CONFIG) $*
 
-$(FIGURES): $(EXTRACTED) cells/logic.toml fickle_ring/characterise.py fickle_ring/logic.py
+$(FIGURES): $(CELLS:%=build/extracted/%.spice) cells/logic.toml fickle_ring/characterise.py fickle_ring/logic.py
 	$(PYTHON) -m fickle_ring.characterise --workers $(WORKERS) --out $@ $(CELLS)
 
 build/lib/fickle_ring_%.lib: $(FIGURES) fickle_ring/liberty.py $(CELLS:%=lef/%.lef)
@@ -68,8 +71,8 @@ build/lib/fickle_ring_%.lib: $(FIGURES) fickle_ring/liberty.py $(CELLS:%=lef/%.l
 $(VERILOG) &: build/lib/fickle_ring_tt.lib fickle_ring/verilog.py
 	$(PYTHON) -m fickle_ring.verilog --lib $< --out build/verilog $(CELLS)
 
-$(CDL): $(CELLS:%=cells/%.spice) fickle_ring/cdl.py $(VENV)/.installed
-	$(PYTHON) -m fickle_ring.cdl --out $@ $(sort $(CELLS:%=cells/%.spice))
+$(CDL): $(DRAWN:%=cells/%.spice) fickle_ring/cdl.py $(VENV)/.installed
+	$(PYTHON) -m fickle_ring.cdl --out $@ $(sort $(DRAWN:%=cells/%.spice))
 
 build/reports/arcs.txt: $(LIBS) fickle_ring/arcreport.py
 	$(PYTHON) -m fickle_ring.arcreport --out $@ $(LIBS)

@@ -178,8 +178,10 @@ def read_schematic(path):
 
 def directions(cell):
     """Return each port's *.PININFO direction, judged from what it connects to."""
-    # A port read through a pass gate or held by a keeper reads as an output here.
-    # Every cell so far drives its outputs from inverters, so the rule holds.
+    # A port on a channel is an output, unless every device there is one half of a
+    # transmission gate (an NMOS and a PMOS across the same two nets); such a port is
+    # read through the gate, as D of fr_detff_1. A port held only by a keeper would
+    # still read as an output.
     bulk, channel = set(), set()
     for device in cell.devices:
         drain, _, source, body = device.terminals
@@ -190,10 +192,21 @@ def directions(cell):
         if port in bulk:
             out[port] = "B"
         elif port in channel:
-            out[port] = "O"
+            out[port] = "I" if passed_only(cell, port) else "O"
         else:
             out[port] = "I"
     return out
+
+
+def passed_only(cell, port):
+    """True when every device with port on its channel is half of a transmission gate."""
+    pairs = {}
+    for device in cell.devices:
+        drain, _, source, _ = device.terminals
+        if port in (drain, source):
+            key = frozenset((drain, source))
+            pairs.setdefault(key, set()).add(device.model.lower())
+    return bool(pairs) and all(models == {"sg13_lv_nmos", "sg13_lv_pmos"} for models in pairs.values())
 
 
 def length(nm):

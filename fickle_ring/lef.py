@@ -159,8 +159,8 @@ def abstract(gds, name, pins, site, nets=()):
             continue
         gate, drain = antenna_areas(layer, pin_metal[pin], db)
         gate, drain = gate * dbu * dbu, drain * dbu * dbu
-        if meta["direction"] == "input" and gate <= 0:
-            raise LefError(f"{gds}: input {pin} of {name} reaches no gate")
+        if meta["direction"] == "input" and gate <= 0 and drain <= 0:
+            raise LefError(f"{gds}: input {pin} of {name} reaches neither a gate nor diffusion")
         if meta["direction"] == "output" and drain <= 0:
             raise LefError(f"{gds}: output {pin} of {name} reaches no drain diffusion")
         antenna[pin] = (gate, drain)
@@ -183,8 +183,12 @@ def abstract(gds, name, pins, site, nets=()):
         if meta["use"] != "signal":
             lines.append("    SHAPE ABUTMENT ;")
         elif meta["direction"] == "input":
-            lines += ["    ANTENNAMODEL OXIDE1 ;",
-                      f"      ANTENNAGATEAREA {area(antenna[pin][0])} LAYER Metal1 ;"]
+            # an input into a transmission gate reaches diffusion only, as the kit's antenna cells do
+            if antenna[pin][0] > 0:
+                lines += ["    ANTENNAMODEL OXIDE1 ;",
+                          f"      ANTENNAGATEAREA {area(antenna[pin][0])} LAYER Metal1 ;"]
+            if antenna[pin][1] > 0:
+                lines.append(f"    ANTENNADIFFAREA {area(antenna[pin][1])} LAYER Metal1 ;")
         elif meta["direction"] == "output":
             lines.append(f"    ANTENNADIFFAREA {area(antenna[pin][1])} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]

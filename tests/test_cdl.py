@@ -114,6 +114,31 @@ def test_bad_schematic_fails(tmp_path, capsys, case, reason):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("halves, direction", [
+    (("sg13_lv_nmos", "sg13_lv_pmos"), "I"),
+    (("sg13_lv_pmos", "sg13_lv_nmos"), "I"),
+    (("sg13_lv_nmos", "sg13_lv_nmos"), "O"),
+    (("sg13_lv_nmos",), "O"),
+])
+def test_port_read_through_a_pass_gate(halves, direction):
+    # D through a pass gate into an inverter; only a whole transmission gate makes D an input
+    cell = Cell("pass", Path("pass.spice"), ["D", "Y", "VDD", "VSS"])
+    for index, model in enumerate(halves):
+        body = "VSS" if model == "sg13_lv_nmos" else "VDD"
+        cell.devices.append(Device(f"XT{index}", ("x", f"g{index}", "D", body), model, 420, 130, 1))
+    cell.devices.append(Device("XN", ("Y", "x", "VSS", "VSS"), "sg13_lv_nmos", 420, 130, 1))
+    cell.devices.append(Device("XP", ("Y", "x", "VDD", "VDD"), "sg13_lv_pmos", 640, 130, 1))
+    assert directions(cell) == {"D": direction, "Y": "O", "VDD": "B", "VSS": "B"}
+
+
+def test_pass_gate_port_that_also_drives_is_an_output():
+    cell = Cell("pass", Path("pass.spice"), ["D", "VDD", "VSS"])
+    cell.devices.append(Device("XTN", ("x", "c", "D", "VSS"), "sg13_lv_nmos", 420, 130, 1))
+    cell.devices.append(Device("XTP", ("x", "cb", "D", "VDD"), "sg13_lv_pmos", 420, 130, 1))
+    cell.devices.append(Device("XN", ("D", "x", "VSS", "VSS"), "sg13_lv_nmos", 420, 130, 1))
+    assert directions(cell)["D"] == "O"
+
+
 def test_pin_directions_follow_the_kit(pdk_root):
     # The kit's bus keeper and its cells without transistors are the known exceptions.
     path = Path(pdk_root) / KIT_CDL
@@ -181,6 +206,8 @@ def changed_view(tmp_path, cell, pattern, replacement):
     ("fr_c2_1", r"w=\S+", "w=2.000u"),
     # move the gate of the B device between m1 and s onto A
     ("fr_c2r_1", r"^(MNB1 m1) B ", r"\1 A "),
+    # clock the lo latch's feedback NMOS with cn, as the hi latch's is
+    ("fr_detff_1", r"^(MNLF1 lo) cp ", r"\1 cn "),
 ])
 def test_kit_lvs_finds_a_changed_device(tmp_path, pdk_root, cell, pattern, replacement):
     netlist = changed_view(tmp_path, cell, pattern, replacement)

@@ -149,8 +149,20 @@ def test_input_without_gate_fails(tmp_path):
         if shape.dbox.top > 1.5:
             contacts.erase(shape)
     layout.write(str(gds))
-    with pytest.raises(LefError, match="input A of probe reaches no gate"):
+    with pytest.raises(LefError, match="input A of probe reaches neither a gate nor diffusion"):
         abstract(gds, "probe", PINS, SITE)
+
+
+def test_input_into_a_pass_gate_has_diffusion_only(tmp_path):
+    # A moved onto the drain, as the data input of a transmission gate sits
+    pins = {key: value for key, value in PINS.items() if key != "Y"}
+    labels = {key: value for key, value in LABELS.items() if key != "Y"}
+    labels["A"] = LABELS["Y"]
+    text = abstract(make_gds(tmp_path / "probe.gds", labels=labels), "probe", pins, SITE)
+    pin_a = pin_block(text, "A")
+    assert "DIRECTION INPUT ;" in pin_a
+    assert "    ANTENNADIFFAREA 0.21 LAYER Metal1 ;\n" in pin_a
+    assert "ANTENNAMODEL" not in pin_a and "ANTENNAGATEAREA" not in pin_a
 
 
 def test_width_just_past_a_site_fails(tmp_path):
@@ -198,8 +210,10 @@ def test_every_signal_pin_has_antenna_data():
             if "USE SIGNAL" not in body:
                 continue
             if "DIRECTION INPUT" in body:
-                assert re.search(r"ANTENNAMODEL OXIDE1 ;\n +ANTENNAGATEAREA [0-9.]+ LAYER Metal1 ;",
-                                 body), f"{path.stem} {pin}"
+                gate = re.search(r"ANTENNAMODEL OXIDE1 ;\n +ANTENNAGATEAREA [0-9.]+ LAYER Metal1 ;",
+                                 body)
+                diffusion = re.search(r"ANTENNADIFFAREA [0-9.]+ LAYER Metal1 ;", body)
+                assert gate or diffusion, f"{path.stem} {pin}"
             else:
                 assert re.search(r"ANTENNADIFFAREA [0-9.]+ LAYER Metal1 ;", body), \
                     f"{path.stem} {pin}"
