@@ -193,6 +193,99 @@ lvs figures ``CELL.area_um2`` of ``signoff run signoff/fickle_ring.toml`` in the
 For comparison, the kit's LEF gives sg13g2_mux2_1 (six gate columns, like fr_c2_1) 10
 sites and sg13g2_xor2_1 8 sites. fr_c2_1 meets the stretch bound of the specification, 17.01 um2, with nine sites.
 
+The double-edge flip-flop
+-------------------------
+
+fr_detff_1 takes D at every edge of CLK, rising and falling, and Q shows it just after the
+edge. It has no reset, so Q is unknown until the first edge.
+
+.. list-table:: Pins of fr_detff_1
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - D
+     - input
+     - data, sampled at both CLK edges
+   * - CLK
+     - input
+     - clock, both edges active
+   * - Q
+     - output
+     - the value of D at the last CLK edge
+
+Two inverters inside the cell make cn = not CLK and cp = CLK. The lo latch is transparent
+while CLK is low: a transmission gate from D to lo (NMOS gated by cn, PMOS by cp), an
+inverter from lo to lo_b, and a clocked inverter from lo_b back to lo that is on while
+CLK is high. The hi latch is its mirror and is transparent while CLK is high. A mux of two
+transmission gates passes the inverted output of the latch that holds to the node y, lo_b
+while CLK is high and hi_b while CLK is low, and an output inverter drives Q from y. At a
+rising edge the lo latch closes on the last D and the mux turns to it, and at a falling
+edge the hi latch does the same.
+
+The cell has 26 transistors: 4 in the clock inverters, 8 in each latch, 4 in the mux and 2
+in the output inverter. The latches take D through a transmission gate rather than a
+clocked inverter, for three reasons:
+
+* A transmission gate puts one device of each type between D and the latch node, where a
+  clocked inverter puts a series pair in each network. Each latch needs 8 transistors
+  instead of 10, so the cell needs 26 instead of 30.
+* D reaches only the diffusion of the two input transmission gates and no gate. Its LEF
+  pin therefore carries ANTENNADIFFAREA, as the inputs of the kit's antenna cells do. The driver of D
+  charges the latch node through the open gate, so the setup time depends on the D slew,
+  which the constraint tables index.
+* Both latches hold through a clocked inverter, so lo, lo_b, hi, hi_b, y and Q are driven
+  while CLK stands still, at either level and for any time. The only nodes left undriven
+  are the midpoints of the feedback stack that is switched off, in the latch that is
+  transparent, and they hold no state.
+
+.. list-table:: Transistor sizes of fr_detff_1, widths in um, L = 0.13 um
+   :header-rows: 1
+
+   * - Stage
+     - NMOS
+     - PMOS
+   * - clock inverters (cn and cp)
+     - 0.42
+     - 0.60
+   * - input transmission gates
+     - 0.42
+     - 0.42
+   * - latch inverters
+     - 0.42
+     - 0.60
+   * - clocked feedback inverters, each device of the series pair
+     - 0.30
+     - 0.42
+   * - mux transmission gates
+     - 0.42
+     - 0.60
+   * - output inverter
+     - 0.74
+     - 1.12
+
+The PMOS of the clock inverters, latch inverters and mux are 0.60 um wide, the most that
+leaves room for the five routing rows of the layout between the NMOS and the PMOS.
+
+The layout has three diffusion strips: the output inverter at the left edge, then both
+latches and the mux in one strip with D in the middle, then the clock inverters. The
+channel between the NMOS and the PMOS holds five rows of Metal1 and poly contacts. The clock
+lines cn and cp run along two of them over the whole strip, so every net that crosses from
+the NMOS side to the PMOS side does it in poly: a shared gate, a poly column over a
+contact, or the two halves of a split gate, whose NMOS and PMOS halves take opposite
+clocks. The two ends of y, at the two ends of the strip, are joined by a Metal2 jumper at
+y = 0.955 to 1.155 um, which the LEF covers as an obstruction. ``fickle_ring/latch.py``
+draws the strips and the channel.
+
+fr_detff_1 is 22 sites wide, 10.56 um, which gives 39.92 um2. The kit's form of the same
+function, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_mux2_1, takes 17, 16 and 10 sites, 43
+sites or 78.0 um2 in all, so fr_detff_1 takes 0.51 of its area. The area is the lvs figure
+fr_detff_1.area_um2 of ``signoff run signoff/fickle_ring.toml --only
+drc,lvs,pex,lef,abutment,original`` on 2026-12-23 at 03:18 UTC, in which the cell passed
+every one of these checks. The kit's KLayout LVS deck, with its default options, matches
+the layout against the CDL view without any net label (``make unit``, the same day).
+
 Delays in the ring
 ------------------
 

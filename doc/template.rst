@@ -87,7 +87,7 @@ edge to edge. It touches only those three layers and prints the area it added. I
 of 2026-12-22 it added 1.69 um2 of pSD to fr_strs_1 and nothing to fr_c2_1.
 
 The LEF writer takes the size from the boundary and each pin from the Metal1 that its label
-touches. All other Metal1, and the short Metal2 jumpers of the reset and set cells,
+touches. All other Metal1, and the Metal2 jumpers of the reset and set cells and of fr_detff_1,
 become obstructions. It stops with an error when a label is
 off Metal1, a pin has no label, two pins share one piece of metal, or the width is not a
 whole number of sites.

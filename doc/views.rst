@@ -141,7 +141,10 @@ count the gates behind them:
 Both figures are computed from the GDS. The writer follows the pin's net from its Metal1
 through Via1 and Metal2, Cont, GatPoly and the diffusion between gates. ANTENNAGATEAREA on
 an input is the area of GatPoly over Activ on that net, and ANTENNADIFFAREA on an output
-is the area of the diffusion that the net contacts (the drains). The same rule applied to
+is the area of the diffusion that the net contacts (the drains). An input that reaches
+diffusion carries ANTENNADIFFAREA as well, and one that reaches no gate, such as D of
+fr_detff_1, which enters two transmission gates, carries only ANTENNADIFFAREA, in the form
+of the kit's antenna cells. The writer stops on an input that reaches neither. The same rule applied to
 the kit's sg13g2_inv_1, sg13g2_a22oi_1, sg13g2_mux2_1 and sg13g2_dfrbp_1 gives the
 figures of the kit's own LEF to their last decimal (0.0001 um²), which a unit test checks.
 
@@ -166,12 +169,17 @@ figures of the kit's own LEF to their last decimal (0.0001 um²), which a unit t
    * - fr_strss_1
      - F 0.452, R 0.494, SET_B 0.637
      - 1.243
+   * - fr_detff_1
+     - CLK 0.133, and D 0.697 of diffusion only
+     - 0.632
 
 CDL
 ---
 
 The CDL view holds every schematic in the kit's CDL form, with MOS devices as M instances.
-The kit's KLayout LVS deck reads only that form. To check a cell or a block that uses the
+The kit's KLayout LVS deck reads only that form. The ``*.PININFO`` line marks a port on a
+channel as an output, unless every device there is half of a transmission gate, as for D
+of fr_detff_1, which is an input. To check a cell or a block that uses the
 library, hand the deck this file together with the kit's sg13g2_stdcell CDL:
 
 .. code-block:: sh
@@ -186,6 +194,7 @@ The deck pairs the two midpoints of a C-element network from an ambiguous group,
 without help it paired them wrongly in fr_c2r_1 while Magic and netgen matched the same
 cell. The layouts therefore name the midpoints with labels, as the schematics do. A unit
 test runs the deck with its default options on every cell of the library and requires
-"Comparison mode: PASS". A copy of the CDL with one width changed in fr_c2_1, and a copy
-with the gate of one fr_c2r_1 device moved from B to A, must not match. All five cells
-matched in ``make unit`` on 2026-12-23, each in about 3 s.
+"Comparison mode: PASS". A copy of the CDL with one width changed in fr_c2_1, a copy
+with the gate of one fr_c2r_1 device moved from B to A, and a copy with one feedback NMOS
+of fr_detff_1 clocked by cn instead of cp, must not match. All six cells matched in
+``make unit`` on 2026-12-23, each in about 4 s. fr_detff_1 needs no net labels.
