@@ -42,7 +42,8 @@ has no role yet.
        from the right through a sg13g2_inv_1
      - control only, no data path or reset
    * - spare cells
-     - one fr_c2r_1, inputs tied low and RESET_B tied high through its own kit tie cells
+     - one fr_c2r_1, inputs tied low and RESET_B tied high, and one fr_detff_1 with D and
+       CLK tied low, each input through its own kit tie cell
      - built
 
 While ``ring_reset_b`` is low the custom ring's even stages hold 1, 0, 1, 0 and every odd

@@ -145,10 +145,15 @@ module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, in_req, in_ack, ou
 
   // spare cells
   // Each input has its own tie cell. The spares see both C-element inputs low and hold Q
-  // low, and RESET_B is tied high, which leaves reset inactive.
+  // low, and RESET_B is tied high, which leaves reset inactive. The flip-flop has D and CLK
+  // low; with no clock edge its Q keeps the level it powered up with and drives nothing.
   wire spare_c2r_a, spare_c2r_b, spare_c2r_reset_b;
   sg13g2_tielo spare_tie_c2r_a (.L_LO(spare_c2r_a));
   sg13g2_tielo spare_tie_c2r_b (.L_LO(spare_c2r_b));
   sg13g2_tiehi spare_tie_c2r_reset_b (.L_HI(spare_c2r_reset_b));
   fr_c2r_1 spare_c2r (.A(spare_c2r_a), .B(spare_c2r_b), .RESET_B(spare_c2r_reset_b), .Q());
+  wire spare_detff_d, spare_detff_clk;
+  sg13g2_tielo spare_tie_detff_d (.L_LO(spare_detff_d));
+  sg13g2_tielo spare_tie_detff_clk (.L_LO(spare_detff_clk));
+  fr_detff_1 spare_detff (.D(spare_detff_d), .CLK(spare_detff_clk), .Q());
 endmodule
