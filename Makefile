@@ -1,6 +1,7 @@
 # fickle-ring build
 
 CELLS := fr_c2_1 fr_strs_1 fr_c2r_1 fr_strsr_1 fr_strss_1
+CLOCKED := fr_detff_1
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fickle_ring.toml
@@ -12,8 +13,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 FIGURES := build/characterise/figures.json
+CONSTRAINTS := build/constraints/constraints.json
 LIBS := $(CORNERS:%=build/lib/fickle_ring_%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(CELLS:%=build/verilog/%.v) $(CLOCKED:%=build/verilog/%.v)
 CDL := build/cdl/fickle_ring.cdl
 REPORTS := build/reports/arcs.txt build/reports/kit_celement_tt.txt
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -59,14 +61,15 @@ build/lef/%.lef: build/gds/%.gds fickle_ring/lef.py fickle_ring/gds.py
 build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
 	signoff extract $(CONFIG) $*
 
-$(FIGURES): $(EXTRACTED) cells/logic.toml fickle_ring/characterise.py fickle_ring/logic.py
-	$(PYTHON) -m fickle_ring.characterise --workers $(WORKERS) --out $@ $(CELLS)
+$(FIGURES): $(EXTRACTED) $(CLOCKED:%=build/extracted/%.spice) cells/logic.toml fickle_ring/characterise.py fickle_ring/logic.py
+	$(PYTHON) -m fickle_ring.characterise --workers $(WORKERS) --out $@ $(CELLS) $(CLOCKED)
 
-build/lib/fickle_ring_%.lib: $(FIGURES) fickle_ring/liberty.py $(CELLS:%=lef/%.lef)
-	$(PYTHON) -m fickle_ring.liberty --corner $* --figures $(FIGURES) --out $@
+# take setup, hold and the release windows from the constraint bench
+build/lib/fickle_ring_%.lib: $(FIGURES) $(CONSTRAINTS) fickle_ring/liberty.py $(CELLS:%=lef/%.lef) $(CLOCKED:%=lef/%.lef)
+	$(PYTHON) -m fickle_ring.liberty --corner $* --figures $(FIGURES) --constraints $(CONSTRAINTS) --out $@
 
-$(VERILOG) &: build/lib/fickle_ring_tt.lib fickle_ring/verilog.py
-	$(PYTHON) -m fickle_ring.verilog --lib $< --out build/verilog $(CELLS)
+$(VERILOG) &: build/lib/fickle_ring_tt.lib build/lib/fickle_ring_ss.lib fickle_ring/verilog.py
+	$(PYTHON) -m fickle_ring.verilog --lib $< --corner-lib ss=build/lib/fickle_ring_ss.lib --out build/verilog $(CELLS) $(CLOCKED)
 
 $(CDL): $(CELLS:%=cells/%.spice) fickle_ring/cdl.py $(VENV)/.installed
 	$(PYTHON) -m fickle_ring.cdl --out $@ $(sort $(CELLS:%=cells/%.spice))

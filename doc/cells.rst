@@ -70,9 +70,38 @@ and the pins stay on Metal1.
 In a ring you use fr_strss_1 and fr_strsr_1 at alternate even positions and fr_strs_1 at
 the odd ones. While the control is low the even stages hold 1, 0, 1, 0 and every odd stage
 follows its F input, because its F and R differ, so the ring holds 1100 repeated: 8 tokens
-in 16 stages (see :doc:`block`). Note that the Liberty files give the arcs from RESET_B and
-SET_B to Q but no constraint on the inputs around the control's release. Hold the inputs
-steady around the release, as the ring and the FIFO do.
+in 16 stages (see :doc:`block`). The data input whose edge races the release must be
+steady for a window before and after RESET_B or SET_B rises. The Liberty files give that
+window as ``non_seq_setup_rising`` and ``non_seq_hold_rising`` constraints on the data
+pin (see :doc:`views`).
+
+The double-edge flip-flop
+-------------------------
+
+fr_detff_1 takes D at every CLK edge, rising and falling, so it samples twice a clock
+period. A latch open while CLK is low and a latch open while CLK is high are both fed by
+D, and a mux driven by CLK passes the latch that holds, so Q changes just after each edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - D
+     - input
+     - data, with setup and hold at both CLK edges
+   * - CLK
+     - input
+     - clock, both edges active
+   * - Q
+     - output
+     - the level of D at the last CLK edge
+
+Its Liberty model is a statetable with rising and falling CLK rows, and its constraints
+are ``setup_rising``, ``setup_falling``, ``hold_rising`` and ``hold_falling`` on D.
+The Verilog model checks those windows at tt, or at ss where ``FR_CORNER_SS`` is defined
+(see :doc:`views`).
 
 Transistor sizes
 ----------------

@@ -81,6 +81,76 @@ OpenSTA reads both files with no warning and builds every arc (``reports/arcs.tx
 C-element is one timed gate with arcs from each input to Q, and no combinational loop is
 left for the tool to break.
 
+The double-edge flip-flop
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+fr_detff_1 is a ``statetable`` group too. Q takes D at a rising (R) and at a falling (F)
+edge of CLK, and holds while CLK stays low (L) or high (H):
+
+.. code-block:: text
+
+   statetable ("CLK D", "IQ") {
+     table : "R L : - : L, \
+              R H : - : H, \
+              F L : - : L, \
+              F H : - : H, \
+              L - : - : N, \
+              H - : - : N";
+   }
+
+OpenSTA, Yosys and ``signoff`` read this form as a register clocked on both edges. The
+edge rows come first, because ``signoff`` takes the first row that fits and a falling
+edge also ends low. The library never uses ``clocked_on_also``, which describes a
+master-slave register that changes Q at one edge only.
+
+.. list-table:: Timing groups of fr_detff_1
+   :header-rows: 1
+
+   * - timing_type
+     - On pin
+     - related_pin
+     - Tables
+   * - ``rising_edge``, ``falling_edge``
+     - Q
+     - CLK
+     - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition`` on the 7 by
+       7 grid of CLK slew and Q load
+   * - ``setup_rising``, ``setup_falling``, ``hold_rising``, ``hold_falling``
+     - D
+     - CLK
+     - ``rise_constraint`` for D rising and ``fall_constraint`` for D falling, on the
+       kit's ``CONSTRAINT_4x4``
+
+In a constraint's name, ``rising`` or ``falling`` is the CLK edge, and ``rise`` or
+``fall`` in its table is the D edge. Index 1 of a constraint table is the slew of D and
+index 2 the slew of CLK, both 18.6 ps, 516 ps, 1.26 ns and 2.51 ns as in the kit's own
+flip-flops. The output's ``internal_power`` is related to CLK, CLK carries ``clock : true``
+and its own energy for edges that leave Q where it is, and leakage is given for all eight
+levels of CLK, D and Q.
+
+The reset and set cells carry their release windows as ``non_seq_setup_rising`` and
+``non_seq_hold_rising`` on the data input whose edge races the release, related to
+RESET_B or SET_B. Each is a scalar ``rise_constraint`` or ``fall_constraint``, after the
+data edge, because the windows are measured at the fastest slews only:
+
+.. code-block:: text
+
+   pin (B) {
+     timing () {
+       related_pin : "RESET_B";
+       timing_type : non_seq_setup_rising;
+       fall_constraint (scalar) {
+         values ("0.052");
+       }
+     }
+   }
+
+The setup, hold and release figures are not measured by the characteriser. The constraint
+bench writes them into ``build/constraints/constraints.json`` (``make constraints``), and
+``make liberty`` copies them into both files. The writer stops if the file is missing, if a
+table or window of a cell is missing, if a table is not 4 by 4 or its index is not the
+kit's, or if an entry is not a number.
+
 How the tables are measured
 ---------------------------
 
@@ -103,6 +173,14 @@ every held state in which the arc can happen.
 * Leakage. One DC operating point with a copy of the cell in each held state, from the
   VDD supply alone.
 
+fr_detff_1 is given in ``cells/logic.toml`` by its clock, its data pin and the two latch
+nodes of the schematic (lo and hi), which the leakage operating point presets. Before a
+measured CLK edge the bench clocks one level into both latches with two CLK edges, then
+moves D to the other level one settling step (at least 1 ns) ahead of the edge. Each CLK
+edge has its own delay and slew tables. The output's energy is the mean of the two CLK
+edges, CLK's energy comes from edges with D equal to Q, and D's from D edges at both CLK
+levels and both levels of Q. The flip-flop adds 17 ngspice runs a corner.
+
 One ngspice process measures a whole table (49 transients) on one thread, and a pool of
 worker processes shares the cores. ``WORKERS`` sets its size (``make liberty
 WORKERS=4``, the default). Every run has its own folder under ``build/characterise``. An
@@ -117,6 +195,38 @@ delays are the tt table entries at the second slew and second load (96.6 ps and 
 A path is written ``(A => Q)`` for a positive-unate arc and ``(R -=> Q)`` for a
 negative-unate one. Compile with ``iverilog -gspecify`` and annotate SDF from your own
 routed block for real delays.
+
+The model of fr_detff_1 is an edge-sensitive UDP that takes D at both CLK edges, with the
+paths ``(posedge CLK => (Q : D))`` and ``(negedge CLK => (Q : D))``. Icarus parses
+``$setup`` and ``$hold`` but never runs them, so the model checks the windows itself. It
+stamps every clean CLK edge and every D change with ``$realtime``, and a D change inside
+a window makes Q unknown (x) until the next clean CLK edge captures a known D. The UDP
+samples D at the edge itself, so a window that ends before the edge (a negative hold) or
+starts after it (a negative setup) is widened to the edge, and a D change at the same
+instant as an edge always violates.
+
+The windows are real parameters named after the Liberty groups, for example
+``SETUP_RISING_RISE`` (``setup_rising``, D rising) and ``HOLD_FALLING_FALL``. Each is its
+table read at 96.6 ps on D and on CLK, the slew of the ``specify`` delays, between the
+grid points. A define selects the corner:
+
+.. list-table:: Corner of the fr_detff_1 windows
+   :header-rows: 1
+
+   * - Corner
+     - Compile with
+     - Windows from
+   * - tt
+     - nothing
+     - ``lib/fickle_ring_tt.lib``
+   * - ss
+     - ``-DFR_CORNER_SS`` (iverilog) or ``+define+FR_CORNER_SS``
+     - ``lib/fickle_ring_ss.lib``
+
+The path delays are the tt entries in both cases, so annotate the SDF of the corner you
+simulate. You can also override a window of one instance, for example
+``fr_detff_1 #(.SETUP_RISING_RISE(0.150)) u_reg (...)``. The models of the reset and set
+cells do not check their release windows.
 
 LEF
 ---

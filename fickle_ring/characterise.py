@@ -72,7 +72,7 @@ def kit_grid(corner, path=None):
 
     templates = {str(group.args[0]): group for kind in ("lu_table_template", "power_lut_template")
                  for group in library.get_groups(kind)}
-    for name in ("TIMING_DELAY_7x7ds1", "POWER_7x7ds1", "passive_POWER_7x1ds1"):
+    for name in ("TIMING_DELAY_7x7ds1", "POWER_7x7ds1", "passive_POWER_7x1ds1", "CONSTRAINT_4x4"):
         if name not in templates:
             raise CharacteriseError(f"{path}: no template {name}")
     if str(library["time_unit"]).strip('"') != "1ns" or str(library["capacitive_load_unit"]) != "[1, 'pf']":
@@ -80,6 +80,7 @@ def kit_grid(corner, path=None):
     grid = {
         "slews": [value * 1e-9 for value in index(templates["TIMING_DELAY_7x7ds1"], "index_1")],
         "loads": [value * 1e-12 for value in index(templates["TIMING_DELAY_7x7ds1"], "index_2")],
+        "constraint_slews": [value * 1e-9 for value in index(templates["CONSTRAINT_4x4"], "index_1")],
         "input": number("input_threshold_pct_rise") / 100,
         "output": number("output_threshold_pct_rise") / 100,
         "lower": number("slew_lower_threshold_pct_rise") / 100,
@@ -180,8 +181,13 @@ def sweep_deck(cell_logic, netlist, ports, corner, grid, pin, state, points, tit
     whether Q rises.
     """
     path = cell_logic.path(state)
-    output = cell_logic.output.lower()
     rising = cell_logic.next(cell_logic.flip(path[-1], pin), state[1]) == 1
+    return edge_deck(cell_logic, netlist, ports, corner, grid, pin, path, rising, points, title, timed), rising
+
+
+def edge_deck(cell_logic, netlist, ports, corner, grid, pin, path, rising, points, title, timed):
+    """A deck that walks 'path' and then moves 'pin' at every (slew, load) point."""
+    output = cell_logic.output.lower()
     sense = "rise" if rising else "fall"
     levels = {key: grid[key] * corner.vdd for key in ("output", "lower", "upper")}
     first = input_waves(cell_logic, path, pin, *points[0], corner, grid)[0]
@@ -205,7 +211,7 @@ def sweep_deck(cell_logic, netlist, ports, corner, grid, pin, state, points, tit
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", rising
+    return "\n".join(lines) + "\n"
 
 
 def leakage_deck(cell_logic, netlist, ports, corner, states, title):
@@ -221,8 +227,9 @@ def leakage_deck(cell_logic, netlist, ports, corner, states, title):
         lines.append(f"vvss{index} {names['vss']} 0 0")
         for name, level in zip(cell_logic.inputs, vector):
             lines.append(f"v{name.lower()}{index} {names[name.lower()]} 0 {level * corner.vdd}")
-        lines.append(f".nodeset v({names[output]})={held * corner.vdd}")
-        lines.append(f".nodeset v(xdut{index}.{cell_logic.state_node.lower()})={(1 - held) * corner.vdd}")
+        for node, level in cell_logic.nodes(vector, held).items():
+            name = names[output] if node.lower() == output else f"xdut{index}.{node.lower()}"
+            lines.append(f".nodeset v({name})={level * corner.vdd}")
     lines += [".control", "set num_threads=1", "op"]
     for index in range(len(states)):
         lines.append(f"print i(vvdd{index}) v({output}_{index})")
@@ -292,6 +299,34 @@ class Job:
         return self.run()
 
 
+def table_rows(log, points, rising, corner, grid, where):
+    """Delay, slew, energy and input charge of each point of a switching table."""
+    values = parse_points(log, ("t50", "t20", "t80", "qvdd", "qin", "vend"), len(points), where)
+    centres = [float(m.group(1)) for m in re.finditer(r"^point \d+ centre (\S+)", log, re.M)]
+    rows = []
+    for (slew, load), centre, value in zip(points, centres, values):
+        settled = value["vend"] / corner.vdd
+        if (settled < 0.99) if rising else (settled > 0.01):
+            raise CharacteriseError(f"{where}: Q ends at {value['vend']:.3f} V at slew {slew:.3g}, load {load:.3g}")
+        slew_out = abs(value["t80"] - value["t20"]) / grid["derate"]
+        supplied = -value["qvdd"] * corner.vdd
+        energy = supplied - (load * corner.vdd ** 2 if rising else 0.0)
+        rows.append({"slew": slew, "load": load, "delay": value["t50"] - centre, "transition": slew_out,
+                     "energy": energy, "charge": abs(value["qin"])})
+    return rows
+
+
+def quiet_rows(log, slews, held, corner, where):
+    """Energy and input charge of each slew of an edge that leaves Q at 'held'."""
+    values = parse_points(log, ("qvdd", "qin", "vend"), len(slews), where)
+    rows = []
+    for slew, value in zip(slews, values):
+        if abs(value["vend"] / corner.vdd - held) > 0.01:
+            raise CharacteriseError(f"{where}: Q moved to {value['vend']:.3f} V, while it must hold")
+        rows.append({"slew": slew, "energy": -value["qvdd"] * corner.vdd, "charge": abs(value["qin"])})
+    return rows
+
+
 def table_job(cell_logic, netlist, ports, corner, grid, arc, state, folder):
     points = list(itertools.product(grid["slews"], grid["loads"]))
     name = f"{arc.pin}_{'rise' if arc.edge else 'fall'}_{''.join(map(str, state[0]))}{state[1]}"
@@ -299,21 +334,8 @@ def table_job(cell_logic, netlist, ports, corner, grid, arc, state, folder):
     def run():
         deck, rising = sweep_deck(cell_logic, netlist, ports, corner, grid, arc.pin, state, points,
                                   f"{cell_logic.name} {arc.pin} to {cell_logic.output} {corner.name}", True)
-        where = f"{cell_logic.name}/{corner.name}/{name}"
         log = run_ngspice(deck, folder / name, name)
-        values = parse_points(log, ("t50", "t20", "t80", "qvdd", "qin", "vend"), len(points), where)
-        centres = [float(m.group(1)) for m in re.finditer(r"^point \d+ centre (\S+)", log, re.M)]
-        rows = []
-        for (slew, load), centre, value in zip(points, centres, values):
-            settled = value["vend"] / corner.vdd
-            if (settled < 0.99) if rising else (settled > 0.01):
-                raise CharacteriseError(f"{where}: Q ends at {value['vend']:.3f} V at slew {slew:.3g}, load {load:.3g}")
-            slew_out = abs(value["t80"] - value["t20"]) / grid["derate"]
-            supplied = -value["qvdd"] * corner.vdd
-            energy = supplied - (load * corner.vdd ** 2 if rising else 0.0)
-            rows.append({"slew": slew, "load": load, "delay": value["t50"] - centre, "transition": slew_out,
-                         "energy": energy, "charge": abs(value["qin"])})
-        return rows
+        return table_rows(log, points, rising, corner, grid, f"{cell_logic.name}/{corner.name}/{name}")
 
     return Job("table", cell_logic.name, corner.name, name, run)
 
@@ -326,15 +348,8 @@ def quiet_job(cell_logic, netlist, ports, corner, grid, pin, edge, state, folder
         deck, _ = sweep_deck(cell_logic, netlist, ports, corner, grid, pin, state,
                              [(slew, load) for slew in grid["slews"]],
                              f"{cell_logic.name} {pin} quiet {corner.name}", False)
-        where = f"{cell_logic.name}/{corner.name}/{name}"
         log = run_ngspice(deck, folder / name, name)
-        values = parse_points(log, ("qvdd", "qin", "vend"), len(grid["slews"]), where)
-        rows = []
-        for slew, value in zip(grid["slews"], values):
-            if abs(value["vend"] / corner.vdd - state[1]) > 0.01:
-                raise CharacteriseError(f"{where}: Q moved to {value['vend']:.3f} V, while it must hold")
-            rows.append({"slew": slew, "energy": -value["qvdd"] * corner.vdd, "charge": abs(value["qin"])})
-        return rows
+        return quiet_rows(log, grid["slews"], state[1], corner, f"{cell_logic.name}/{corner.name}/{name}")
 
     return Job("quiet", cell_logic.name, corner.name, name, run)
 
@@ -375,6 +390,96 @@ def jobs_for(cell_logic, netlist, corner, grid, folder):
              for pin in cell_logic.inputs for edge in (1, 0) for state in cell_logic.quiet(pin, edge)]
     jobs.append(leakage_job(cell_logic, netlist, ports, corner, folder))
     return jobs
+
+
+# clocked cells
+
+EDGES = {1: "rise", 0: "fall"}
+
+
+def clocked_jobs_for(cell_logic, netlist, corner, grid, folder):
+    """Jobs of a double-edge flip-flop: CLK to Q tables, quiet CLK and D edges, and leakage."""
+    ports = subcircuit_ports(netlist, cell_logic.name)
+    missing = [pin for pin in cell_logic.inputs + [cell_logic.output] if pin not in ports]
+    if missing:
+        raise CharacteriseError(f"{netlist}: {cell_logic.name} has no port {', '.join(missing)}")
+    clock, data, output = cell_logic.clock, cell_logic.data, cell_logic.output
+    name = cell_logic.name
+    table_points = list(itertools.product(grid["slews"], grid["loads"]))
+    quiet_points = [(slew, grid["loads"][0]) for slew in grid["slews"]]
+
+    def job(kind, label, pin, path, rising, held, points, title):
+        def run():
+            deck = edge_deck(cell_logic, netlist, ports, corner, grid, pin, path, rising, points,
+                             f"{name} {title} {corner.name}", kind == "table")
+            log = run_ngspice(deck, folder / label, label)
+            where = f"{name}/{corner.name}/{label}"
+            if kind == "table":
+                return table_rows(log, points, rising, corner, grid, where)
+            return quiet_rows(log, [slew for slew, _ in points], held, corner, where)
+        return Job(kind, name, corner.name, label, run)
+
+    # measure the edges that switch Q, with D settled long before
+    jobs = []
+    for clock_edge, edge in itertools.product((1, 0), (1, 0)):
+        path = cell_logic.path(1 - clock_edge, edge, 1 - edge)
+        jobs.append(job("table", f"{clock}_{EDGES[clock_edge]}_{output}_{EDGES[edge]}", clock, path, edge == 1,
+                        edge, table_points, f"{clock} {EDGES[clock_edge]} to {output} {EDGES[edge]}"))
+
+    # measure the edges that leave Q, CLK with D equal to Q and D at either CLK level
+    for clock_edge, held in itertools.product((1, 0), (0, 1)):
+        path = cell_logic.path(1 - clock_edge, held, held)
+        jobs.append(job("quiet", f"{clock}_{EDGES[clock_edge]}_quiet_{output}{held}", clock, path, held == 1,
+                        held, quiet_points, f"{clock} {EDGES[clock_edge]} quiet"))
+    for edge, level, held in itertools.product((1, 0), (0, 1), (0, 1)):
+        path = cell_logic.path(level, 1 - edge, held)
+        jobs.append(job("quiet", f"{data}_{EDGES[edge]}_quiet_{clock}{level}_{output}{held}", data, path, held == 1,
+                        held, quiet_points, f"{data} {EDGES[edge]} quiet"))
+
+    jobs.append(leakage_job(cell_logic, netlist, ports, corner, folder))
+    return jobs
+
+
+def clocked_figures(cell_logic, corner, grid, results):
+    """Liberty content of a double-edge flip-flop at one corner from the measured rows."""
+    clock, data, output = cell_logic.clock, cell_logic.data, cell_logic.output
+
+    def rows(name):
+        return results[(cell_logic.name, corner.name, name)]
+
+    arcs = []
+    for clock_edge, edge in itertools.product(("rise", "fall"), ("rise", "fall")):
+        table = rows(f"{clock}_{clock_edge}_{output}_{edge}")
+        arcs.append({"pin": clock, "clock_edge": clock_edge, "edge": edge,
+                     "delay": [row["delay"] for row in table],
+                     "transition": [row["transition"] for row in table],
+                     "energy": [row["energy"] for row in table],
+                     "charge": [table[0]["charge"]]})
+
+    # average the two CLK edges, because Liberty keeps one energy table for each Q edge
+    energy = {edge: [mean(values) for values in zip(*[arc["energy"] for arc in arcs if arc["edge"] == edge])]
+              for edge in ("rise", "fall")}
+
+    quiet = {
+        clock: {edge: [rows(f"{clock}_{edge}_quiet_{output}{held}") for held in (0, 1)] for edge in ("rise", "fall")},
+        data: {edge: [rows(f"{data}_{edge}_quiet_{clock}{level}_{output}{held}")
+                      for level in (0, 1) for held in (0, 1)] for edge in ("rise", "fall")},
+    }
+    pins = {}
+    for pin in (clock, data):
+        entry = {}
+        for edge in ("rise", "fall"):
+            tables = quiet[pin][edge]
+            switching = [arc["charge"][0] for arc in arcs if pin == clock and arc["clock_edge"] == edge]
+            entry[f"{edge}_capacitance"] = mean([table[0]["charge"] for table in tables] + switching) / corner.vdd
+            entry[f"{edge}_power"] = [mean(values) for values in zip(*[[row["energy"] for row in table]
+                                                                       for table in tables])]
+        entry["capacitance"] = (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2
+        pins[pin] = entry
+
+    leakage = rows("leakage")
+    return {"kind": "clocked", "arcs": arcs, "energy": energy, "pins": pins, "leakage": leakage,
+            "cell_leakage": mean(row["power"] for row in leakage)}
 
 
 def run_jobs(jobs, workers, say=print):
@@ -451,22 +556,33 @@ def figures(cell_logic, corner, grid, results):
             "cell_leakage": mean(row["power"] for row in leakage)}
 
 
-def characterise(cells, corners, workers, netlists, build, say=print):
+def characterise(cells, corners, workers, netlists, build, say=print, sources=None):
+    """Figures of every cell at every corner; 'sources' maps a cell to a netlist of its own."""
     tables = logic.load()
     unknown = [cell for cell in cells if cell not in tables]
     if unknown:
         raise CharacteriseError(f"{', '.join(unknown)} not in {logic.TABLE.name}")
+    stray = sorted(set(sources or {}) - set(cells))
+    if stray:
+        raise CharacteriseError(f"a netlist is given for {', '.join(stray)}, which is not characterised")
     grids = {corner: kit_grid(CORNERS[corner]) for corner in corners}
     jobs = []
     for cell, corner in itertools.product(cells, corners):
         folder = Path(build) / corner / cell
         if folder.exists():
             shutil.rmtree(folder)
-        jobs += jobs_for(tables[cell], Path(netlists) / f"{cell}.spice", CORNERS[corner], grids[corner], folder)
+        netlist = Path((sources or {}).get(cell) or Path(netlists) / f"{cell}.spice")
+        making = clocked_jobs_for if isinstance(tables[cell], logic.Clocked) else jobs_for
+        jobs += making(tables[cell], netlist, CORNERS[corner], grids[corner], folder)
     say(f"characterise: {len(jobs)} ngspice runs for {len(cells)} cells at {', '.join(corners)} on {workers} workers")
     results = run_jobs(jobs, workers, say)
-    return {corner: {cell: figures(tables[cell], CORNERS[corner], grids[corner], results) for cell in cells}
-            for corner in corners}, grids
+    found = {}
+    for corner in corners:
+        found[corner] = {}
+        for cell in cells:
+            reduce = clocked_figures if isinstance(tables[cell], logic.Clocked) else figures
+            found[corner][cell] = reduce(tables[cell], CORNERS[corner], grids[corner], results)
+    return found, grids
 
 
 def main(argv=None):
@@ -475,14 +591,22 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                        help="a netlist of one cell in place of NETLISTS/CELL.spice")
     parser.add_argument("--build", default=str(ROOT / "build" / "characterise"))
     parser.add_argument("--out", default=str(ROOT / "build" / "characterise" / "figures.json"))
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be at least 1")
     corners = args.corner or ["tt", "ss"]
+    sources = {}
+    for entry in args.netlist:
+        cell, _, path = entry.partition("=")
+        if not cell or not path:
+            parser.error(f"--netlist takes CELL=PATH, not {entry!r}")
+        sources[cell] = path
     try:
-        found, grids = characterise(args.cells, corners, args.workers, args.netlists, args.build)
+        found, grids = characterise(args.cells, corners, args.workers, args.netlists, args.build, sources=sources)
     except (CharacteriseError, logic.LogicError) as error:
         print(f"characterise: FAIL: {error}", file=sys.stderr)
         return 1

@@ -138,6 +138,70 @@ class Logic:
         terms = [("" if level else "!") + pin for pin, level in zip(self.inputs, vector)]
         return "&".join(terms + [("" if held else "!") + self.output])
 
+    def nodes(self, vector, held):
+        """Levels of the output and the inner node in a held state, for a DC operating point."""
+        return {self.output: held, self.state_node: 1 - held}
+
+    def controls(self):
+        """Inputs that set Q by one level alone, whatever the others and Q hold."""
+        found = []
+        for pin in self.inputs:
+            at = self.inputs.index(pin)
+            for level in (0, 1):
+                results = {self.next(vector, held) for vector in self.vectors() if vector[at] == level
+                           for held in (0, 1)}
+                if len(results) == 1:
+                    found.append(pin)
+                    break
+        return found
+
+
+class Clocked:
+    """A cell whose Q takes D at both edges of its clock."""
+
+    def __init__(self, name, entry):
+        where = f"{name} in {TABLE.name}"
+        for key in ("clock", "data", "output", "latches"):
+            if key not in entry:
+                raise LogicError(f"{where}: no '{key}'")
+        if len(entry["latches"]) != 2:
+            raise LogicError(f"{where}: 'latches' needs two nodes, the low and the high latch")
+        self.name = name
+        self.clock = entry["clock"]
+        self.data = entry["data"]
+        self.output = entry["output"]
+        self.latches = list(entry["latches"])
+        self.inputs = [self.clock, self.data]
+
+    def flip(self, vector, pin):
+        at = self.inputs.index(pin)
+        return vector[:at] + (1 - vector[at],) + vector[at + 1:]
+
+    def states(self):
+        """Every (vector, Q): a clocked cell holds any Q at any input levels."""
+        return [(vector, held) for vector in itertools.product((0, 1), repeat=2) for held in (0, 1)]
+
+    def when(self, vector, held):
+        terms = [("" if level else "!") + pin for pin, level in zip(self.inputs, vector)]
+        return "&".join(terms + [("" if held else "!") + self.output])
+
+    def nodes(self, vector, held):
+        """Levels of Q and both latches: the open latch follows D, the closed one holds Q."""
+        clock, data = vector
+        return {self.output: held, self.latches[clock]: data, self.latches[1 - clock]: held}
+
+    def path(self, clock, data, held):
+        """Vectors from power-up to CLK = clock, D = data and Q = held, with both latches written."""
+        steps = [(clock, held), (1 - clock, held), (clock, held)]
+        if data != held:
+            steps.append((clock, data))
+        return steps
+
+    def statetable(self):
+        """Rows of a Liberty statetable on (CLK, D), edge rows first, then the held levels."""
+        rows = [[edge, level, level] for edge in ("R", "F") for level in ("L", "H")]
+        return rows + [[level, "-", "N"] for level in ("L", "H")]
+
 
 def load(path=TABLE):
     path = Path(path)
@@ -147,4 +211,4 @@ def load(path=TABLE):
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise LogicError(f"{path}: {error}") from None
-    return {name: Logic(name, entry) for name, entry in table.items()}
+    return {name: (Clocked if "clock" in entry else Logic)(name, entry) for name, entry in table.items()}
