@@ -131,7 +131,8 @@ levels of CLK, D and Q.
 The reset and set cells carry their release windows as ``non_seq_setup_rising`` and
 ``non_seq_hold_rising`` on the data input whose edge races the release, related to
 RESET_B or SET_B. Each is a scalar ``rise_constraint`` or ``fall_constraint``, after the
-data edge, because the windows are measured at the fastest slews only:
+data edge, because the windows are measured at the fastest slews only. The form is as
+follows (the value is only an example):
 
 .. code-block:: text
 
@@ -175,7 +176,7 @@ every held state in which the arc can happen.
 
 fr_detff_1 is given in ``cells/logic.toml`` by its clock, its data pin and the two latch
 nodes of the schematic (lo and hi), which the leakage operating point presets. Before a
-measured CLK edge the bench clocks one level into both latches with two CLK edges, then
+measured CLK edge the deck clocks one level into both latches with two CLK edges, then
 moves D to the other level one settling step (at least 1 ns) ahead of the edge. Each CLK
 edge has its own delay and slew tables. The output's energy is the mean of the two CLK
 edges, CLK's energy comes from edges with D equal to Q, and D's from D edges at both CLK
