@@ -15,7 +15,10 @@ FIGURES := build/characterise/figures.json
 LIBS := $(CORNERS:%=build/lib/fickle_ring_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CDL := build/cdl/fickle_ring.cdl
-REPORTS := build/reports/arcs.txt build/reports/kit_celement_tt.txt
+REPORTS := build/reports/arcs.txt build/reports/kit_celement_tt.txt build/reports/constraints.txt
+RELEASE_CELLS := fr_c2r_1 fr_strsr_1 fr_strss_1
+DETFF_NETLIST ?= build/extracted/fr_detff_1.spice
+CONSTRAINTS := build/constraints/constraints.json
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 BLOCK_SCHEMATIC := build/schematic/fr_trng.spice
 
@@ -23,7 +26,7 @@ BLOCK_SCHEMATIC := build/schematic/fr_trng.spice
 STAGE = /usr/bin/time -f "== stage $(1): %e s wall, %U s user + %S s system CPU"
 SUBMAKE = $(MAKE) --no-print-directory
 
-.PHONY: all cells lef extract liberty verilog cdl reports block views template test unit reset-state signoff check ring-times clean
+.PHONY: all cells lef extract constraints liberty verilog cdl reports block views template test unit reset-state signoff check ring-times clean
 
 all: cells lef extract liberty verilog cdl reports block
 
@@ -37,6 +40,7 @@ cells: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
 
+constraints: $(CONSTRAINTS)
 liberty: $(LIBS)
 verilog: $(VERILOG)
 cdl: $(CDL)
@@ -61,6 +65,11 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
 
 $(FIGURES): $(EXTRACTED) cells/logic.toml fickle_ring/characterise.py fickle_ring/logic.py
 	$(PYTHON) -m fickle_ring.characterise --workers $(WORKERS) --out $@ $(CELLS)
+
+# setup and hold of fr_detff_1 and the release windows, on extracted netlists unless
+# DETFF_NETLIST names another one (cells/fr_detff_1.spice before the cell is drawn)
+$(CONSTRAINTS) build/reports/constraints.txt &: $(DETFF_NETLIST) $(RELEASE_CELLS:%=build/extracted/%.spice) cells/logic.toml fickle_ring/constraints.py fickle_ring/characterise.py fickle_ring/logic.py $(VENV)/.installed
+	$(PYTHON) -m fickle_ring.constraints --workers $(WORKERS) --netlist fr_detff_1=$(DETFF_NETLIST) --out $(CONSTRAINTS) --report build/reports/constraints.txt
 
 build/lib/fickle_ring_%.lib: $(FIGURES) fickle_ring/liberty.py $(CELLS:%=lef/%.lef)
 	$(PYTHON) -m fickle_ring.liberty --corner $* --figures $(FIGURES) --out $@
@@ -106,6 +115,7 @@ signoff: all
 check:
 	@$(call STAGE,install) $(SUBMAKE) $(VENV)/.installed
 	@$(call STAGE,draw and extract) $(SUBMAKE) cells lef extract
+	@$(call STAGE,constraint bench) $(SUBMAKE) constraints
 	@$(call STAGE,characterise) $(SUBMAKE) liberty verilog cdl reports
 	@$(call STAGE,place and route) $(SUBMAKE) block
 	@$(call STAGE,unit tests) $(SUBMAKE) unit

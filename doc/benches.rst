@@ -72,3 +72,266 @@ The cut-feedback fault (``tests/faults/cut_feedback.patch``) removes the feedbac
 fr_c2_1 from its schematic and its layout description alike, so the copy still passes
 LVS. In that copy the hold bench gives 0.51 mV at tt and 1080 mV at ss, where Q collapses
 to ground, so ``spec:hold_state`` fails at ss and the fault is caught.
+
+Constraint bench
+----------------
+
+The constraint bench measures the setup and hold of fr_detff_1 at both CLK edges and the
+release windows of RESET_B and SET_B on fr_c2r_1, fr_strsr_1 and fr_strss_1. It is not a
+deck in ``benches/``, because every step of a search depends on the one before. Instead
+``fickle_ring/constraints.py`` drives ngspice, and ``make constraints`` runs it on the
+extracted netlists and writes ``build/constraints/constraints.json`` and
+``reports/constraints.txt``. Before fr_detff_1 is drawn, you can run it on the schematic
+with ``make constraints DETFF_NETLIST=cells/fr_detff_1.spice``.
+
+A constraint is the offset between the 50 percent points of D and CLK at which the CLK to Q
+delay has grown by 10 percent over its value with D long settled, as the kit characterises
+its own flip-flops. An offset is positive when D is steady for longer, so a setup offset
+puts D before CLK and a hold offset puts D after it. Either can be negative. A run in which
+Q does not end within 10 percent of its rail is a failed capture and counts as beyond the
+limit. The corners, the 50 percent delays, the 20 to 80 percent slews and the straight
+ramps are those of the characteriser.
+
+.. list-table:: fr_detff_1 runs
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - grid
+     - the kit's CONSTRAINT_4x4, D slew (rows) by CLK slew (columns), 18.6, 516.36, 1263
+       and 2507.4 ps each
+   * - load on Q
+     - 23.4 fF, the second load of the kit's delay grid, so that the CLK to Q delay
+       compares with the kit's tables at that point
+   * - state before the edge
+     - a CLK edge of the opposite direction with a 50 ps slew, after which D is held for
+       0.5 ns
+   * - D long settled
+     - D reaches its rail 0.5 ns before the CLK ramp starts
+   * - time step
+     - 13 ps, the characteriser's step for 23.4 fF
+
+The reference delay moved by less than 0.5 ps when D settled anywhere from 0.3 ns to 2 ns
+before the CLK ramp, which is why 0.5 ns is taken as long settled.
+
+Each grid point has eight searches (setup and hold, two CLK edges, two D edges) and four
+reference runs. They share one ngspice process, which runs in pipe mode and receives each
+run as ``alter`` commands and a new ``tran``, so the kit's models load once a point. The
+points of one corner are visited row by row in a snake order, so that every point follows
+a neighbour whose values are known.
+
+.. list-table:: Search rule
+   :header-rows: 1
+
+   * - Step
+     - Rule
+   * - start
+     - the previous point's value, moved by the change between the same two columns one
+       row up where that row exists
+   * - first bracket
+     - 16 ps either side of the start
+   * - widening
+     - while both ends pass, a new short end 32, 64, 128 ps and so on below the old one,
+       and while both fail, a new long end as far above, at most six times
+   * - bisection
+     - six halvings, after which the passing end is the constraint
+   * - failure
+     - no bracket after six widenings, an end at the edge of the deck's window, a bracket
+       that passes at the short end and fails at the long one, or a measurement that is
+       missing, failed or not a number
+
+A crossing measure that fails because Q never moved is read as a failed capture. Any
+other failed or missing measure, or any ngspice error, stops the bench.
+
+Release windows
+~~~~~~~~~~~~~~~
+
+A release window says how long a data input must be steady before and after the control
+rises. Only a data edge whose order against the release decides Q is searched, and the
+bench finds these edges in ``cells/logic.toml``. Both slews are 18.6 ps, because the ring
+and the FIFO drive these pins with fast edges, so each window is one number.
+
+.. list-table:: Racing edges
+   :header-rows: 1
+
+   * - Cell
+     - Held inputs
+     - Racing edges
+     - Q if the data moves first
+     - Q if the control rises first
+   * - fr_c2r_1
+     - A and B high
+     - A falling, B falling
+     - stays 0
+     - rises
+   * - fr_strsr_1
+     - F high, R low
+     - F falling, R rising
+     - stays 0
+     - rises
+   * - fr_strss_1
+     - F low, R high
+     - F rising, R falling
+     - stays 1
+     - falls
+
+The setup window (``non_seq_setup_rising``) is judged where Q must stand, and Q must stay
+within 10 percent of its rail. The hold window (``non_seq_hold_rising``) is judged where Q
+moves, and the control to Q delay may grow by at most 10 percent over its value with the
+data long settled. The search rule is the one above, started at 0 ps.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+After the searches the bench simulates one setup of fr_detff_1 and both windows of one
+fr_c2r_1 edge again at tt, in a fresh batch ngspice run of a deck of their own. The setup
+is the greater of the two CLK edges for D rising at the fastest slew pair. At the found
+value the push-out or glitch must be at most 10 percent and more than 8 percent, and 30
+percent inside it (less time for the data) the cell must fail. Otherwise the bench fails.
+
+Constraint results
+~~~~~~~~~~~~~~~~~~
+
+The figures come from ``make constraints DETFF_NETLIST=cells/fr_detff_1.spice WORKERS=2``
+on 2026-12-23, that is fr_detff_1 as a schematic and the other cells extracted.
+``reports/constraints.txt`` holds every table. The values below are in ps.
+
+.. list-table:: fr_detff_1 at the fastest and the slowest slew pair
+   :header-rows: 1
+
+   * - Constraint
+     - tt, 18.6 ps
+     - tt, 2507.4 ps
+     - ss, 18.6 ps
+     - ss, 2507.4 ps
+   * - setup_rising, D rising
+     - -6.5
+     - 116.5
+     - -7.0
+     - 143.5
+   * - setup_rising, D falling
+     - 16.5
+     - 277.5
+     - 29.0
+     - 399.0
+   * - setup_falling, D rising
+     - 24.0
+     - 437.0
+     - 44.0
+     - 585.0
+   * - setup_falling, D falling
+     - -24.5
+     - 55.0
+     - -39.0
+     - 54.0
+   * - hold_rising, D rising
+     - 41.0
+     - 162.0
+     - 67.0
+     - 282.5
+   * - hold_rising, D falling
+     - 2.5
+     - -2.0
+     - 4.0
+     - 26.0
+   * - hold_falling, D rising
+     - 3.0
+     - -83.0
+     - 1.5
+     - -123.0
+   * - hold_falling, D falling
+     - 55.0
+     - 294.0
+     - 85.0
+     - 406.5
+
+The largest values sit at the slowest D slew with the fastest CLK: a setup of 987.5 ps
+and a hold of 997 ps at ss (825 ps and 845 ps at tt). The likely cause is that D drives
+the transmission gates of both latches directly, with no input inverter to sharpen a slow
+edge, so a latch can close on a partly switched level. At that point at tt, sg13g2_dfrbpq_1
+needs 517 ps of setup and -355 ps of hold for D rising, where fr_detff_1 needs 444.5 ps
+and 679 ps at its rising CLK edge.
+
+.. list-table:: Release windows
+   :header-rows: 1
+
+   * - Cell
+     - Data edge
+     - Control
+     - Setup, tt
+     - Hold, tt
+     - Setup, ss
+     - Hold, ss
+   * - fr_c2r_1
+     - A falling
+     - RESET_B
+     - -66.0
+     - 109.0
+     - -105.0
+     - 176.0
+   * - fr_c2r_1
+     - B falling
+     - RESET_B
+     - -65.0
+     - 106.0
+     - -102.0
+     - 172.0
+   * - fr_strsr_1
+     - F falling
+     - RESET_B
+     - -61.0
+     - 84.0
+     - -93.0
+     - 132.0
+   * - fr_strsr_1
+     - R rising
+     - RESET_B
+     - -40.0
+     - 63.0
+     - -64.0
+     - 102.0
+   * - fr_strss_1
+     - F rising
+     - SET_B
+     - 42.5
+     - 19.0
+     - 65.0
+     - 31.0
+   * - fr_strss_1
+     - R falling
+     - SET_B
+     - 69.0
+     - -6.5
+     - 106.0
+     - -3.5
+
+A negative setup of a reset cell means that the data may still fall that long after
+RESET_B has risen and Q stays low, because the release takes that long to reach the
+inner node.
+
+.. list-table:: Second simulation at tt
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - At the value
+     - 30 percent inside
+   * - fr_detff_1 setup_falling, D rising
+     - 24.0 ps
+     - push-out 9.65 %
+     - push-out 20.68 %
+   * - fr_c2r_1 non_seq_setup_rising, A falling
+     - -66.0 ps
+     - glitch 9.31 %
+     - glitch 34.05 %
+   * - fr_c2r_1 non_seq_hold_rising, A falling
+     - 109.0 ps
+     - push-out 9.41 %
+     - failed capture
+
+The run made 1266 ngspice runs for fr_detff_1 at tt and 1301 at ss, of which 178 and 213
+widened a bracket. Its ngspice processes used 214.5 s of CPU at tt and 238.9 s at ss, of
+which the release windows took 7.2 s and 8.2 s. The whole command used 463 s of CPU (7.7
+core-minutes) and 237 s of wall time on two workers, against a budget line of 8
+core-minutes for the bench. Two earlier runs of the same searches on the same machine
+used 442 s and 444 s, so the CPU time varies with the load of the machine.
