@@ -246,11 +246,11 @@ on 2026-12-23, that is fr_detff_1 as a schematic and the other cells extracted.
      - 406.5
 
 The largest values sit at the slowest D slew with the fastest CLK: a setup of 987.5 ps
-and a hold of 997 ps at ss (825 ps and 845 ps at tt). The likely cause is that D drives
+and a hold of 997 ps at ss (825.5 ps and 844.5 ps at tt). The likely cause is that D drives
 the transmission gates of both latches directly, with no input inverter to sharpen a slow
 edge, so a latch can close on a partly switched level. At that point at tt, sg13g2_dfrbpq_1
 needs 517 ps of setup and -355 ps of hold for D rising, where fr_detff_1 needs 444.5 ps
-and 679 ps at its rising CLK edge.
+and 678.5 ps at its rising CLK edge.
 
 .. list-table:: Release windows
    :header-rows: 1
