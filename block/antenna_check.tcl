@@ -67,17 +67,45 @@ if {![design_is_routed -verbose]} {
 }
 puts "antenna check: [$block getName] read, $instances instances, [llength [$block getNets]] nets, every net routed"
 
+# find the input pins that reach only diffusion
+# The Tcl API gives no diffusion area, so read it from the LEF text. Such a pin (D of a
+# transmission-gate latch) has no gate to protect and carries ANTENNADIFFAREA alone.
+proc diffusion_only {lefs master pin} {
+  foreach lef $lefs {
+    set stream [open $lef]
+    set text [read $stream]
+    close $stream
+    set macro_pattern "\nMACRO $master\n(.*?)\nEND $master\n"
+    if {![regexp $macro_pattern $text -> macro]} {
+      continue
+    }
+    set pin_pattern "\n  PIN $pin\n(.*?)\n  END $pin\n"
+    if {![regexp $pin_pattern $macro -> body]} {
+      return 0
+    }
+    return [expr {[regexp {ANTENNADIFFAREA [0-9.]+ LAYER} $body]
+                  && ![regexp {ANTENNAGATEAREA} $body]}]
+  }
+  return 0
+}
+
 # require antenna data on every input pin
 # Without ANTENNAGATEAREA the checker sees no gate behind a pin and passes any wire on it.
 set inputs 0
 set missing {}
+set diffusion {}
 foreach name [lsort [dict keys $masters]] {
   foreach pin [[dict get $masters $name] getMTerms] {
     if {[$pin getSigType] ne "SIGNAL" || [$pin getIoType] ne "INPUT"} {
       continue
     }
     incr inputs
-    if {![$pin hasDefaultAntennaModel]} {
+    if {[$pin hasDefaultAntennaModel]} {
+      continue
+    }
+    if {[diffusion_only $::env(ANTENNA_LEFS) $name [$pin getName]]} {
+      lappend diffusion "$name/[$pin getName]"
+    } else {
       lappend missing "$name/[$pin getName]"
     }
   }
@@ -85,7 +113,10 @@ foreach name [lsort [dict keys $masters]] {
 if {[llength $missing] > 0} {
   fail "[llength $missing] of $inputs input pins of the block's cells have no antenna model: [join $missing {, }]"
 }
-puts "antenna check: every one of $inputs input pins of [dict size $masters] cells has an antenna model"
+if {[llength $diffusion] > 0} {
+  puts "antenna check: [llength $diffusion] input pins reach only diffusion: [join $diffusion {, }]"
+}
+puts "antenna check: every one of $inputs input pins of [dict size $masters] cells has antenna data"
 
 # run the check
 # Take both the counts and the details from the log, so that they can be checked against

@@ -81,7 +81,7 @@ release windows of RESET_B and SET_B on fr_c2r_1, fr_strsr_1 and fr_strss_1. It 
 deck in ``benches/``, because every step of a search depends on the one before. Instead
 ``fickle_ring/constraints.py`` drives ngspice, and ``make constraints`` runs it on the
 extracted netlists and writes ``build/constraints/constraints.json`` and
-``reports/constraints.txt``. Before fr_detff_1 is drawn, you can run it on the schematic
+``reports/constraints.txt``. You can run it on the schematic of fr_detff_1 instead
 with ``make constraints DETFF_NETLIST=cells/fr_detff_1.spice``.
 
 A constraint is the offset between the 50 percent points of D and CLK at which the CLK to Q
@@ -192,9 +192,9 @@ percent inside it (less time for the data) the cell must fail. Otherwise the ben
 Constraint results
 ~~~~~~~~~~~~~~~~~~
 
-The figures come from ``make constraints DETFF_NETLIST=cells/fr_detff_1.spice WORKERS=2``
-on 2026-12-23, that is fr_detff_1 as a schematic and the other cells extracted.
-``reports/constraints.txt`` holds every table. The values below are in ps.
+The figures come from ``make constraints WORKERS=6`` on 2026-12-23, on the extracted
+netlists of every cell. ``reports/constraints.txt`` holds every table. The values below
+are in ps.
 
 .. list-table:: fr_detff_1 at the fastest and the slowest slew pair
    :header-rows: 1
@@ -205,52 +205,52 @@ on 2026-12-23, that is fr_detff_1 as a schematic and the other cells extracted.
      - ss, 18.6 ps
      - ss, 2507.4 ps
    * - setup_rising, D rising
-     - -6.5
-     - 116.5
-     - -7.0
-     - 143.5
+     - -33.0
+     - 37.5
+     - -51.0
+     - 18.5
    * - setup_rising, D falling
-     - 16.5
-     - 277.5
-     - 29.0
-     - 399.0
+     - 17.0
+     - 334.5
+     - 30.5
+     - 413.5
    * - setup_falling, D rising
-     - 24.0
-     - 437.0
-     - 44.0
-     - 585.0
+     - 22.5
+     - 440.5
+     - 44.5
+     - 542.0
    * - setup_falling, D falling
-     - -24.5
-     - 55.0
-     - -39.0
-     - 54.0
+     - -65.0
+     - -51.5
+     - -100.0
+     - -77.0
    * - hold_rising, D rising
-     - 41.0
-     - 162.0
-     - 67.0
-     - 282.5
+     - 77.0
+     - 339.5
+     - 132.0
+     - 501.0
    * - hold_rising, D falling
-     - 2.5
-     - -2.0
-     - 4.0
-     - 26.0
+     - 5.5
+     - 38.5
+     - 7.0
+     - 93.5
    * - hold_falling, D rising
-     - 3.0
-     - -83.0
-     - 1.5
-     - -123.0
+     - 10.5
+     - 43.5
+     - 10.5
+     - 53.5
    * - hold_falling, D falling
-     - 55.0
-     - 294.0
-     - 85.0
-     - 406.5
+     - 100.0
+     - 448.5
+     - 162.0
+     - 609.5
 
-The largest values sit at the slowest D slew with the fastest CLK: a setup of 987.5 ps
-and a hold of 997 ps at ss (825.5 ps and 844.5 ps at tt). The likely cause is that D drives
-the transmission gates of both latches directly, with no input inverter to sharpen a slow
-edge, so a latch can close on a partly switched level. At that point at tt, sg13g2_dfrbpq_1
-needs 517 ps of setup and -355 ps of hold for D rising, where fr_detff_1 needs 444.5 ps
-and 678.5 ps at its rising CLK edge.
+The largest values sit at the slowest D slew with the fastest CLK: a setup of 784.5 ps
+and a hold of 781.0 ps at tt (950.5 ps and 921.0 ps at ss). D drives the transmission
+gates of both latches directly, with no input inverter to sharpen a slow edge, so a latch
+can close on a partly switched level. At that point at tt, sg13g2_dfrbpq_1 needs 517 ps of
+setup and -355 ps of hold for D rising, where fr_detff_1 needs 440.5 ps and 696.0 ps at
+its rising CLK edge.
 
 .. list-table:: Release windows
    :header-rows: 1
@@ -317,9 +317,9 @@ inner node.
      - At the value
      - 30 percent inside
    * - fr_detff_1 setup_falling, D rising
-     - 24.0 ps
-     - push-out 9.65 %
-     - push-out 20.68 %
+     - 22.5 ps
+     - push-out 9.66 %
+     - push-out 17.75 %
    * - fr_c2r_1 non_seq_setup_rising, A falling
      - -66.0 ps
      - glitch 9.31 %
@@ -329,9 +329,8 @@ inner node.
      - push-out 9.41 %
      - failed capture
 
-The run made 1266 ngspice runs for fr_detff_1 at tt and 1301 at ss, of which 178 and 213
-widened a bracket. Its ngspice processes used 214.5 s of CPU at tt and 238.9 s at ss, of
-which the release windows took 7.2 s and 8.2 s. The whole command used 463 s of CPU (7.7
-core-minutes) and 237 s of wall time on two workers, against a budget line of 8
-core-minutes for the bench. Two earlier runs of the same searches on the same machine
-used 442 s and 444 s, so the CPU time varies with the load of the machine.
+The run made 1277 ngspice runs for fr_detff_1 at tt and 1304 at ss, of which 189 and 216
+widened a bracket. Its ngspice processes used 233.2 s of CPU at tt and 234.3 s at ss, 467.5
+s (7.8 core-minutes) in all against a budget line of 8 core-minutes for the bench. The
+release windows took under 3 s of CPU a cell and corner. A run on the schematic of
+fr_detff_1 used 442 to 463 s, so the extracted netlist costs little more.

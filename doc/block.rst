@@ -247,7 +247,9 @@ The checker finds the gates behind a pin only through the pin's ANTENNAGATEAREA,
 without antenna data would let any wire pass. The check therefore fails in these cases as
 well:
 
-* an input pin of a cell in the block has no antenna model
+* an input pin of a cell in the block has no antenna model, unless its LEF gives the pin
+  an ANTENNADIFFAREA and no gate area (D of fr_detff_1, which reaches only transmission
+  gate diffusion)
 * a LEF or the DEF is missing or cannot be read
 * a net carries no routing, or an input pin is on no net
 * ``check_antennas`` prints no count of net or pin violations, or a line that the script
@@ -269,11 +271,13 @@ well:
      - fail, with a violation on in_req
    * - a copy of ``lef/fr_strs_1.lef`` without its antenna statements
      - fail, fr_strs_1/F and fr_strs_1/R have no antenna model
+   * - a copy of ``lef/fr_detff_1.lef`` without the ANTENNADIFFAREA of D
+     - fail, fr_detff_1/D has no antenna model
    * - a missing DEF, a DEF cut off in its nets, a DEF without routing, a DEF with one net
        left out, a missing LEF
      - fail
 
-The check passed on ``make block`` of 2026-12-23 at 02:48 UTC, with the committed LEF, no
+The check passed on ``make block`` of 2026-12-23 at 03:38 UTC, with the committed LEF, no
 net violation and no pin violation, so antenna repair stays off and no antenna diode enters
 the netlist. The check took 0.2 s of that run.
 

@@ -75,34 +75,6 @@ steady for a window before and after RESET_B or SET_B rises. The Liberty files g
 window as ``non_seq_setup_rising`` and ``non_seq_hold_rising`` constraints on the data
 pin (see :doc:`views`).
 
-The double-edge flip-flop
--------------------------
-
-fr_detff_1 takes D at every CLK edge, rising and falling, so it samples twice a clock
-period. A latch open while CLK is low and a latch open while CLK is high are both fed by
-D, and a mux driven by CLK passes the latch that holds, so Q changes just after each edge.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pin
-     - Direction
-     - Use
-   * - D
-     - input
-     - data, with setup and hold at both CLK edges
-   * - CLK
-     - input
-     - clock, both edges active
-   * - Q
-     - output
-     - the level of D at the last CLK edge
-
-Its Liberty model is a statetable with rising and falling CLK rows, and its constraints
-are ``setup_rising``, ``setup_falling``, ``hold_rising`` and ``hold_falling`` on D.
-The Verilog model checks those windows at tt, or at ss where ``FR_CORNER_SS`` is defined
-(see :doc:`views`).
-
 Transistor sizes
 ----------------
 
@@ -307,6 +279,11 @@ clocks. The two ends of y, at the two ends of the strip, are joined by a Metal2 
 y = 0.955 to 1.155 um, which the LEF covers as an obstruction. ``fickle_ring/latch.py``
 draws the strips and the channel.
 
+Its Liberty model is a statetable with rising and falling CLK rows, and its constraints
+are ``setup_rising``, ``setup_falling``, ``hold_rising`` and ``hold_falling`` on D.
+The Verilog model checks those windows at tt, or at ss where ``FR_CORNER_SS`` is defined
+(see :doc:`views`).
+
 fr_detff_1 is 22 sites wide, 10.56 um, which gives 39.92 um2. The kit's form of the same
 function, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_mux2_1, takes 17, 16 and 10 sites, 43
 sites or 78.0 um2 in all, so fr_detff_1 takes 0.51 of its area. The area is the lvs figure
@@ -314,6 +291,115 @@ fr_detff_1.area_um2 of ``signoff run signoff/fickle_ring.toml --only
 drc,lvs,pex,lef,abutment,original`` on 2026-12-23 at 03:18 UTC, in which the cell passed
 every one of these checks. The kit's KLayout LVS deck, with its default options, matches
 the layout against the CDL view without any net label (``make unit``, the same day).
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+The constraint bench (:doc:`benches`) measured setup and hold on the extracted cell over
+the kit's 4 by 4 grid of D and CLK slews at both corners. The table gives the point of
+the fastest slews (18.6 ps on both pins) and the greatest value anywhere on the grid, in
+ps, from ``reports/constraints.txt`` of ``make constraints`` on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - D rising, tt
+     - D falling, tt
+     - D rising, ss
+     - D falling, ss
+     - greatest, tt / ss
+   * - setup_rising
+     - -33.0
+     - 17.0
+     - -51.0
+     - 30.5
+     - 683.0 / 834.5
+   * - setup_falling
+     - 22.5
+     - -65.0
+     - 44.5
+     - -100.0
+     - 784.5 / 950.5
+   * - hold_rising
+     - 77.0
+     - 5.5
+     - 132.0
+     - 7.0
+     - 696.0 / 815.5
+   * - hold_falling
+     - 10.5
+     - 100.0
+     - 10.5
+     - 162.0
+     - 781.0 / 921.0
+
+The window is short with fast edges on D, 44 ps at a rising CLK edge for a rising D at
+tt. With a slow D it grows to about a nanosecond, because D reaches the latch node through
+the transmission gate without an input inverter, so the latch holds whatever level D has
+reached when the gate closes. Drive D with a fast edge, as the sampler in fr_trng does.
+
+Beside the kit
+~~~~~~~~~~~~~~
+
+The table sets fr_detff_1 beside the kit's form of the same function (sg13g2_dlhq_1 and
+sg13g2_dllrq_1 on D, sg13g2_mux2_1 selected by CLK) and beside sg13g2_dfrbpq_1, which
+needs twice the clock rate for the same bit rate. Timing and capacitance are the tt
+Liberty entries at a CLK slew of 96.6 ps and a load of 23.4 fF, with setup and hold at the
+fastest slews, the worse of D rising and falling. The kit form's CLK to Q is the mux's S
+to X delay, and its setup and hold are the latches' own. The energy of a random bit is
+simulated at tt with a bit every 2 ns, without the load's CV², plus the clock pin's
+C·V² a clock period spread over the bits of that period. fr_detff_1 is simulated from its
+extracted netlist and the kit cells from the kit's schematic netlists. The figures are
+those of ``benches/studies/detff_compare.txt``, written by
+``benches/studies/detff_compare.py`` on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fr_detff_1
+     - kit latches and mux
+     - sg13g2_dfrbpq_1
+   * - area (um2)
+     - 39.92
+     - 78.02
+     - 48.99
+   * - CLK rise to Q (ps)
+     - 335.4
+     - 238.0
+     - 259.6
+   * - CLK fall to Q (ps)
+     - 363.2
+     - 218.2
+     - none
+   * - setup, CLK rise / fall (ps)
+     - 17.0 / 22.5
+     - 92.9 / 102.7
+     - 112.5 / none
+   * - hold, CLK rise / fall (ps)
+     - 77.0 / 100.0
+     - -66.0 / -36.7
+     - -34.2 / none
+   * - CLK capacitance (fF)
+     - 2.31
+     - 9.50
+     - 2.77
+   * - D capacitance (fF)
+     - 6.52
+     - 4.32
+     - 1.42
+   * - energy a bit (fJ)
+     - 25.98
+     - 54.33
+     - 39.00
+
+fr_detff_1 takes half the kit form's area and energy a bit, and two thirds of the energy of
+sg13g2_dfrbpq_1 clocked at twice the rate. Its CLK to Q is 1.3 to 1.4 times the kit's,
+because the edge passes two clock inverters and a mux transmission gate before the output
+inverter, and its hold is positive where the kit's is negative. The study checks its own
+energy against fr_detff_1's Liberty tables, which give 21.66 fJ of internal energy a bit
+against 24.32 fJ simulated.
 
 Delays in the ring
 ------------------

@@ -120,11 +120,11 @@ Findings
        captures the new word and the notifier never toggles, so the FIFO testbench passes
        while the real register can fail.
      - serious
-     - The fr_detff_1 model will check setup and hold procedurally, comparing ``$realtime``
-       stamps of data and both clock edges, and a test with data just inside the window
-       must fail.
-     - ``tests/test_icarus_timing.py`` shows Icarus 13 ignoring the checks; the model and
-       its test are planned with fr_detff_1
+     - The fr_detff_1 model checks setup and hold procedurally, comparing ``$realtime``
+       stamps of data and both clock edges, and drives Q unknown inside a window.
+     - ``tests/test_icarus_timing.py`` shows Icarus 13 ignoring the checks, and
+       ``tests/test_detff_model.py`` puts D just inside and just outside every window of
+       both edges at the tt and ss windows
    * - S2
      - The FIFO runs in ngspice only through the ring bench, which moves no words, and its
        Icarus run uses typical delays. If the kit's delay cells slow by 1.6 and the
@@ -206,7 +206,8 @@ Findings
        TIMINGCHECK blocks are left out, because the model takes its windows from the
        Liberty. Icarus runs with ``-gspecify -ginterconnect`` and every other SDF warning
        fails the run.
-     - not built yet (fr_detff_1 and the FIFO testbench)
+     - not built yet (the FIFO testbench). OpenSTA 3.1.0 still writes both CLK-to-Q arcs
+       of fr_detff_1 as ``IOPATH CLK Q``
    * - R18
      - A sampler check that judges the ring stage fails a good sampler. D is the stage
        through an inverter, and it moves 34 ps (tt) to 55 ps (ss) after the stage, so
@@ -224,7 +225,8 @@ Findings
        fr_detff_1 searches start from the neighbouring grid point with a narrow bracket,
        and the searches of one grid point share one ngspice process. The bench has a
        budget of 8 core-minutes.
-     - not built yet (the constraint bench)
+     - the constraint bench's stage line in ``.ci/run``: 467.5 s of ngspice CPU for both
+       corners in ``make constraints`` on 2026-12-23
    * - R20
      - A 10 percent push-out cannot define a release window where Q must not move (fr_c2r_1
        with A and B high and B falling before RESET_B rises), and a rising data edge does
@@ -232,7 +234,8 @@ Findings
      - minor
      - A glitch bound where Q must stand, the push-out of the control-to-Q delay where Q
        moves, racing edges only, and one point compared with a second simulation.
-     - not built yet (the constraint bench)
+     - ``tests/test_constraints.py`` and the second simulations of ``make constraints``
+       (fr_c2r_1 A: glitch 9.31 percent at the window, 34.05 percent 30 percent inside)
    * - R21
      - Net labels that let the kit's KLayout deck pair the midpoints of fr_c2r_1 stop the
        LEF writer, which took every Metal1 label as a pin.
@@ -339,3 +342,21 @@ Found while drawing and simulating
        the ring stages were re-sized to it. The re-sized ring settles within two periods,
        with its longest period 1.000 times its shortest at tt (ring bench deck of
        2026-12-23, :doc:`ring`).
+   * - D8
+     - fr_detff_1 takes D through transmission gates with no input inverter. With a slow D
+       its setup and hold windows grow to about a nanosecond (784.5 ps setup and 781.0 ps
+       hold at tt with D at 2.51 ns), its D capacitance is 6.5 fF against 1.4 fF for
+       sg13g2_dfrbpq_1, and D reaches no gate, so the block's antenna check found no
+       antenna model on it.
+     - minor
+     - None in the cell, which keeps 26 transistors and 22 sites. The sampler drives D from
+       a kit inverter with a fast edge, where the window is under 50 ps. The LEF gives D
+       its diffusion area, and the antenna check accepts an input that carries
+       ANTENNADIFFAREA alone, with a test that removing it fails (:doc:`block`).
+   * - D9
+     - fr_detff_1's CLK to Q is 335 ps (rising edge) and 363 ps (falling edge) at 96.6 ps
+       and 23.4 fF, 1.3 to 1.4 times the kit's sg13g2_dfrbpq_1 and its latch and mux form.
+     - minor
+     - None yet. The edge passes two clock inverters and a mux transmission gate of
+       0.42 / 0.60 um before the output inverter, and no sizing study of the path has been
+       run (``benches/studies/detff_compare.txt``).

@@ -26,8 +26,9 @@ ihp-sg13g2, and ``FLOW_HOME`` pointing at the ``flow`` folder of OpenROAD-flow-s
      - What it does
    * - ``make``
      - sets up ``.venv`` and builds every cell into ``build/`` (GDS, LEF and the extracted
-       netlist), characterises them into Liberty at tt and ss, writes the Verilog and
-       CDL views, then places and routes the block fr_trng
+       netlist), measures setup, hold and release windows with the constraint bench,
+       characterises the cells into Liberty at tt and ss, writes the Verilog and CDL
+       views, then places and routes the block fr_trng
    * - ``make check``
      - runs the unit tests and ``signoff run signoff/fickle_ring.toml``, prints each
        stage's wall and CPU time and then ``signoff/pending``

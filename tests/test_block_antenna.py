@@ -143,6 +143,26 @@ def test_missing_antenna_data_fails(tmp_path, routed_def):
     assert "Found" not in output
 
 
+def test_diffusion_only_input_needs_its_diffusion_area(tmp_path, routed_def):
+    # D of fr_detff_1 reaches only transmission-gate diffusion, so it has no gate area
+    code, output = run_check(tmp_path, routed_def)
+    assert code == 0, output
+    assert re.search(r"input pins reach only diffusion: .*fr_detff_1/D", output), output
+
+    # drop D's diffusion area from a copy of the LEF
+    original = ROOT / "lef" / "fr_detff_1.lef"
+    copy = tmp_path / original.name
+    text = original.read_text()
+    stripped = re.sub(r"(  PIN D\n(?:.*\n)*?)    ANTENNADIFFAREA .*\n", r"\1", text, count=1)
+    assert stripped != text, "fr_detff_1.lef gives D no ANTENNADIFFAREA"
+    copy.write_text(stripped)
+    print(f"removed the diffusion area of D from a copy of {original.name}")
+
+    code, output = run_check(tmp_path, routed_def, library_lefs({original.name: copy}))
+    assert code != 0, output
+    assert re.search(r"FAIL: 1 of \d+ input pins .* have no antenna model: fr_detff_1/D$", output, re.M), output
+
+
 def test_missing_def_fails(tmp_path):
     code, output = run_check(tmp_path, tmp_path / "missing.def")
     assert code != 0, output
