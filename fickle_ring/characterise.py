@@ -46,17 +46,23 @@ def pdk_root():
     return Path(root)
 
 
-def kit_grid(corner, path=None):
-    """Index grids, thresholds and units of the kit's sg13g2_stdcell Liberty of this corner."""
+def kit_liberty(corner, path=None, error=None):
+    """Path and parsed library of the kit's sg13g2_stdcell Liberty of this corner."""
     from liberty.parser import parse_liberty
 
+    error = error or CharacteriseError
     path = Path(path or pdk_root() / KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / corner.kit_lib)
     if not path.is_file():
-        raise CharacteriseError(f"kit Liberty {path} not found")
+        raise error(f"kit Liberty {path} not found")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise CharacteriseError(f"{path}: cannot parse it ({str(error).splitlines()[0]})") from None
+        return path, parse_liberty(path.read_text())
+    except Exception as reason:
+        raise error(f"{path}: cannot parse it ({str(reason).splitlines()[0]})") from None
+
+
+def kit_grid(corner, path=None):
+    """Index grids, thresholds and units of the kit's sg13g2_stdcell Liberty of this corner."""
+    path, library = kit_liberty(corner, path)
 
     def number(key):
         value = library[key]

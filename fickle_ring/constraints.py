@@ -66,15 +66,7 @@ class SearchError(BenchError):
 
 def constraint_grid(corner, path=None):
     """D and CLK slews of the kit's CONSTRAINT_4x4 template, in seconds."""
-    from liberty.parser import parse_liberty
-
-    path = Path(path or ch.pdk_root() / ch.KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / corner.kit_lib)
-    if not path.is_file():
-        raise BenchError(f"kit Liberty {path} not found")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise BenchError(f"{path}: cannot parse it ({str(error).splitlines()[0]})") from None
+    path, library = ch.kit_liberty(corner, path, BenchError)
     templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
     template = templates.get("CONSTRAINT_4x4")
     if template is None:
