@@ -1,10 +1,11 @@
 # Reset-state testbench of fr_trng
 import cocotb
+from cocotb.handle import Force, Release
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
-from fickle_ring.resetstate import (DRIVE, MIN_TOGGLES, RESET_NS, RUN_NS, SETTLE_NS, Watch,
-                                    reset_faults, stage_values)
+from fickle_ring.resetstate import (DRIVE, MIN_TOGGLES, RESET_NS, RUN_NS, SETTLE_NS, STAGES,
+                                    STALL_NS, Watch, reset_faults, restart_faults, stage_values)
 
 REPORTS = 4
 
@@ -60,8 +61,48 @@ async def reset_state(dut):
                  len(running.unknown))
     follower.cancel()
 
-    # judge the run
+    # judge the free run
     faults = running.faults(MIN_TOGGLES)
+    log.info("checking the order of %d stage firings", len(running.changes))
+    faults += running.order_faults()
     assert not faults, "ring wrong after release: " + ", ".join(faults)
-    log.info("every stage known and toggling at least %d times: %s", MIN_TOGGLES,
+    log.info("every stage known, toggling at least %d times and in ring order: %s", MIN_TOGGLES,
              " ".join(str(count) for count in running.toggles))
+
+    # find the stage outputs
+    outputs = []
+    for stage in range(STAGES):
+        instance = getattr(dut, f"ring_{stage}", None)
+        assert instance is not None, f"fr_trng has no instance ring_{stage} to stall"
+        outputs.append(instance.Q)
+
+    # stall each stage in turn
+    # With equal model delays the stages fire in lockstep, and a ring that skips a stage
+    # still fires in a legal order. Holding one output makes that stage slow, so a neighbour
+    # that does not wait on it fires out of turn or the ring locks up.
+    log.info("holding each stage for %d ns in turn, then running for %d ns", STALL_NS, STALL_NS)
+    follower = cocotb.start_soon(follow(dut, running))
+    stuck = []
+    for stage, output in enumerate(outputs):
+        held = running.toggles[stage]
+        output.value = Force(output.value)
+        await Timer(STALL_NS, unit="ns")
+        output.value = Release()
+        assert running.toggles[stage] == held, f"ring[{stage}] changed while held"
+
+        # require a restart after every hold
+        before = list(running.toggles)
+        await Timer(STALL_NS, unit="ns")
+        fired = [after - earlier for after, earlier in zip(running.toggles, before)]
+        log.info("ring[%d] held and let go, then every stage fired %d to %d times",
+                 stage, min(fired), max(fired))
+        stuck = restart_faults(fired, stage)
+        if stuck:
+            break
+    follower.cancel()
+
+    # judge the order with stalls
+    # Stalls leave the stages' counts uneven, so only the order and the restarts are judged.
+    faults = running.unknown_faults() + running.order_faults(spread=None) + stuck
+    assert not faults, "ring wrong with one stage held: " + ", ".join(faults)
+    log.info("every stage known, restarting and in ring order through %d firings", len(running.changes))

@@ -62,6 +62,12 @@ def run_bench(netlist, folder, monkeypatch):
     # Stop a simulation that hangs, for example in a zero-delay loop, which never reaches
     # the bench's next timer.
     monkeypatch.setenv("SIM_CMD_PREFIX", f"timeout {TIME_LIMIT_S}")
+
+    # Rewrite the asserts of the bench alone. By default cocotb rewrites every module it
+    # imports, without a bytecode cache, and the order check's import of sympy then takes 6 s.
+    monkeypatch.setenv("COCOTB_REWRITE_ASSERTION_FILES", "reset_state_bench.py")
+
+    # simulate
     results = folder / "results.xml"
     print("simulating")
     try:
@@ -109,10 +115,17 @@ def test_undriven_input_fails(tmp_path, monkeypatch, broken_block):
         run_bench(broken_block("sample_clock"), tmp_path, monkeypatch)
 
 
-# The bench does not check the order of the stages, so this broken ring passes. The case
-# stays in as a listed miss.
-@pytest.mark.xfail(reason="listed miss: the reset-state test does not check the order of the ring stages",
-                   strict=False)
-def test_skipped_stage_fails(tmp_path, monkeypatch, broken_block):
-    verdicts = run_bench(broken_block("skipped_stage"), tmp_path, monkeypatch)
-    assert verdicts["reset_state"][0] == "failure", verdicts
+# Both rings start from 1100 and run their free 20 ns in a legal order. Only the stalls
+# show the missing link.
+@pytest.mark.parametrize("case, reason", [
+    ("skipped_stage", "every stage fired fewer than 2 times in the 2 ns after ring[1] was let go"),
+    ("early_firing", "ahead of ring[3]"),
+])
+def test_out_of_order_ring_fails(tmp_path, monkeypatch, capfd, broken_block, case, reason):
+    verdicts = run_bench(broken_block(case), tmp_path, monkeypatch)
+    output = capfd.readouterr().out
+    assert list(verdicts) == ["reset_state"], verdicts
+    status, message = verdicts["reset_state"]
+    assert status == "failure", verdicts
+    assert message.startswith("ring wrong with one stage held: "), message
+    assert reason in message and reason in output
