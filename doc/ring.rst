@@ -409,7 +409,7 @@ Every input of fr_trng is driven from one table in ``fickle_ring/resetstate.py``
 
    * - Input
      - 0 to 10 ns
-     - 10 to 30 ns
+     - 10 to 94 ns
    * - ring_reset_b
      - 0
      - 1
@@ -436,13 +436,18 @@ The test requires the following:
 * For 20 ns after the release, no stage is X or Z at any change of the ring.
 * Every stage toggles at least 20 times in those 20 ns. That is 10 periods, or the
   specification's floor of 500 MHz, so a stuck ring fails.
+* Every change in those 20 ns is a firing that the ring's logic allows, and the firing
+  counts of any two stages differ by at most one.
+* From 30 ns each stage in turn is held for 2 ns and then let go for 2 ns. Every change
+  through the holds is again a firing that the logic allows, no stage is X or Z, and every
+  stage fires at least twice in the 2 ns after each hold.
 
-In a passing run with the re-sized models every stage toggles 64 or 65 times (run of
-2026-12-23). Run the test alone with ``make reset-state``, which takes about 1 s.
-``make unit`` runs it with the other tests, together with the failing cases below, each of
-which the testbench must fail. Each case is a patch that the test applies to a copy of
-``block/fr_trng/fr_trng.v``, so the cases follow the block, and a case that no longer
-applies fails the test.
+In a passing run every stage toggles 64 or 65 times in the first 20 ns after release, and
+every stage fires 3 to 7 times after each hold (``make reset-state`` of 2026-12-23). Run the
+test alone with ``make reset-state``, which takes about 1 s. ``make unit`` runs it with the
+other tests, together with the failing cases below, each of which the testbench must fail.
+Each case is a patch that the test applies to a copy of ``block/fr_trng/fr_trng.v``, so the
+cases follow the block, and a case that no longer applies fails the test.
 
 .. list-table:: Failing cases of the reset-state test
    :header-rows: 1
@@ -459,10 +464,41 @@ applies fails the test.
    * - ``tests/cases/reset_state/sample_clock.patch``
      - an input sample_clk that the table does not name
      - refused before simulation
+   * - ``tests/cases/reset_state/skipped_stage.patch``
+     - ring_0 takes F from ring_14, past ring_15
+     - the ring locks up after ring[1] is held, and every stage fires fewer than 2 times in
+       the 2 ns after it is let go
+   * - ``tests/cases/reset_state/early_firing.patch``
+     - ring_4 takes F from ring_2, past ring_3
+     - ring[4] fires ahead of ring[3] while ring[3] is held
    * - the lost_token fault of ``signoff run``
      - ring_4 is a fr_strsr_1 reset stage instead of a fr_strss_1 set stage
      - ring[3] and ring[5] keep their unknown power-up values in reset
 
-Note that the test does not check the order of the stages. In
-``tests/cases/reset_state/skipped_stage.patch`` ring_0 takes F from ring_14, past ring_15, and
-the test still passes. The case stays in as a listed miss, which pytest reports as XFAIL.
+Checking the stage order
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rule for a firing is read from the logic table of the three ring cells
+(``cells/logic.toml``), with RESET_B and SET_B high. A stage changes Q only when F differs
+from Q and R equals Q, and Q then takes F. The three cells must give the same rule, or the
+test fails. The test replays every change of the ring from the release and judges each one
+on its neighbours' levels just before that time step, so two neighbours that change
+together fail. It follows that the firings of two neighbouring stages alternate. Stage
+i + 1 fires only after stage i has fired, and stage i fires again only after stage i + 1
+has followed it. A firing that breaks the rule is reported as ahead of the stage before
+it, or as coming before the stage after it had followed.
+
+With the models' fixed delays the ring runs in lockstep, the even stages together and then
+the odd ones. In that mode a ring that skips a stage can fire in exactly the order of a
+good ring, as skipped_stage does, because the skipped stage has always fired by the time it
+would matter. The test therefore holds each stage in turn by forcing the Q pin of ring_0 to
+ring_15 to its present level, which makes that stage slow. A good ring waits at the held
+stage and restarts when it is let go, while a ring with a missing link fires out of turn or
+locks up. The firing counts are not compared through the holds, because the tokens bunch
+up behind a held stage. The test fails when fr_trng has no instance ring_0 to ring_15, or
+when a held stage still changes.
+
+Note that a stage that takes R from two stages on only waits longer than a good stage.
+Such a ring still works, more slowly, and its firings stay within the rule. In trial runs of
+2026-12-23 the test passed a ring in which ring_6 takes R from ring_8, and failed one in
+which ring_12 takes R from ring_14 only because its firing counts drifted two apart.
