@@ -24,14 +24,16 @@ RELEASE_CELLS := fr_c2r_1 fr_strsr_1 fr_strss_1
 DETFF_NETLIST ?= build/extracted/fr_detff_1.spice
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 BLOCK_SCHEMATIC := build/schematic/fr_trng.spice
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/fr_trng/base
+SDF := $(CORNERS:%=build/sdf/fr_trng_%.sdf)
 
 # each stage of 'make check' prints its wall and CPU time
 STAGE = /usr/bin/time -f "== stage $(1): %e s wall, %U s user + %S s system CPU"
 SUBMAKE = $(MAKE) --no-print-directory
 
-.PHONY: all cells lef extract constraints liberty verilog cdl reports block views template test unit reset-state signoff check ring-times clean
+.PHONY: all cells lef extract constraints liberty verilog cdl reports block sdf views template test unit reset-state signoff check ring-times clean
 
-all: cells lef extract liberty verilog cdl reports block
+all: cells lef extract liberty verilog cdl reports block sdf
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -52,6 +54,14 @@ reports: $(REPORTS)
 # place and route fr_trng into build/block
 block: cells $(BLOCK_SCHEMATIC)
 	$(SUBMAKE) -C block
+
+# SDF of the routed fr_trng for Icarus, one file a corner
+sdf: block
+	$(SUBMAKE) $(SDF)
+
+build/sdf/fr_trng_%.sdf: $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef $(BLOCK_RESULTS)/6_final.sdc lib/fickle_ring_%.lib fickle_ring/sdf.py $(VENV)/.installed
+	$(PYTHON) -m fickle_ring.sdf --corner $* --netlist $(BLOCK_RESULTS)/6_final.v \
+	  --spef $(BLOCK_RESULTS)/6_final.spef --sdc $(BLOCK_RESULTS)/6_final.sdc --out $@
 
 # schematic of fr_trng for its extraction, from the source netlist and never from the layout
 $(BLOCK_SCHEMATIC): block/fr_trng/fr_trng.v fickle_ring/blockspice.py fickle_ring/netcompare.py $(DRAWN:%=cells/%.spice) $(VENV)/.installed
@@ -121,7 +131,7 @@ check:
 	@$(call STAGE,draw and extract) $(SUBMAKE) cells lef extract
 	@$(call STAGE,constraint bench) $(SUBMAKE) constraints
 	@$(call STAGE,characterise) $(SUBMAKE) liberty verilog cdl reports
-	@$(call STAGE,place and route) $(SUBMAKE) block
+	@$(call STAGE,place and route) $(SUBMAKE) block sdf
 	@$(call STAGE,unit tests) $(SUBMAKE) unit
 	@$(call STAGE,signoff run) signoff run $(CONFIG)
 	@$(SUBMAKE) ring-times

@@ -308,3 +308,172 @@ after the re-sizing of the ring stages, on an 8-core machine with NUM_CORES = 4:
      - no violation, 640 devices match (routed item)
    * - flow time
      - 61 s wall, 143 s CPU, netlist comparisons included
+
+Simulating the routed block with SDF
+------------------------------------
+
+``make sdf`` writes the delays of the routed fr_trng for Icarus Verilog, one file a
+corner. OpenSTA reads the flow's ``6_final.v``, ``6_final.spef`` and ``6_final.sdc`` with
+the kit's Liberty and the library's own of that corner and writes the SDF with
+``write_sdf -include_typ -no_timestamp -no_version -digits 3``. ``python -m
+fickle_ring.sdf`` then rewrites that file into a form that Icarus reads correctly.
+
+.. list-table:: SDF files
+   :header-rows: 1
+
+   * - Corner
+     - Kit Liberty
+     - Library Liberty
+     - SDF for Icarus
+     - Compile define
+   * - tt
+     - sg13g2_stdcell_typ_1p20V_25C.lib
+     - ``lib/fickle_ring_tt.lib``
+     - ``build/sdf/fr_trng_tt.sdf``
+     - none
+   * - ss
+     - sg13g2_stdcell_slow_1p08V_125C.lib
+     - ``lib/fickle_ring_ss.lib``
+     - ``build/sdf/fr_trng_ss.sdf``
+     - ``FR_CORNER_SS``
+
+OpenSTA's own file stays beside it as ``fr_trng_CORNER.raw.sdf``, with OpenSTA's list of
+arc sets (``.raw.arcs``) and its log. For another netlist, run the module yourself:
+
+.. code-block:: sh
+
+   python -m fickle_ring.sdf --corner ss --netlist my_block.v --top my_block \
+       --spef my_block.spef --sdc my_block.sdc --out build/sdf/my_block_ss.sdf
+
+Running a testbench
+~~~~~~~~~~~~~~~~~~~
+
+``fickle_ring.icarus`` compiles and runs a cocotb testbench on a netlist with its SDF:
+
+.. code-block:: python
+
+   from fickle_ring.icarus import simulate
+
+   verdicts = simulate("build/block/results/ihp-sg13g2/fr_trng/base/6_final.v", "fr_trng",
+                       "my_bench", "build/sim/my_bench_ss", sdf="build/sdf/fr_trng_ss.sdf",
+                       corner="ss")
+
+The runner compiles with ``iverilog -gspecify -ginterconnect`` the kit's
+``sg13g2_stdcell.v`` and ``sg13g2_udp.v``, the library's ``verilog/fr_*.v`` and the
+netlist, and defines ``FR_CORNER_SS`` at ss, so that the fr_detff_1 model checks the ss
+windows. Icarus finds no net for an INTERCONNECT that ends on a port of the top module, so
+the runner writes a top module ``fr_trng_top`` with the block's ports, places the netlist
+in it as instance ``block`` and annotates that instance. Your testbench sees the ports on
+``dut`` and the block's nets under ``dut.block``. The runner returns ``{test: (status,
+message)}`` from cocotb's results.
+
+The simulator runs with ``-sdf-warn``, so that Icarus also reports the entries that it
+ignores. The run stops with ``IcarusError`` when any of these happens:
+
+* iverilog prints a warning or error on any file other than the kit's models, which draw
+  known warnings for the timing checks and ``ifnone`` paths that Icarus drops
+* Icarus prints an SDF error, warning or note, a VPI error or "Could not find net"
+* the annotation does not run exactly once, or the run leaves no results
+
+What OpenSTA writes and Icarus misreads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - OpenSTA writes
+     - Icarus
+     - Done for Icarus
+   * - the ``rising_edge`` and ``falling_edge`` arcs of fr_detff_1 as two plain
+       ``IOPATH CLK Q`` lines
+     - applies the last line to both CLK edges, with no message
+     - each line is given its edge, ``(posedge CLK)`` or ``(negedge CLK)``
+   * - ``(min::max)`` triples by default
+     - skips a triple without a typical value, with no message, so the path keeps its
+       model's delay
+     - ``-include_typ``, and any delay without a typical value fails
+   * - TIMINGCHECK blocks
+     - warns once for every cell that has one
+     - dropped, because the fr_detff_1 model takes its windows from the Liberty of the
+       corner
+   * - INTERCONNECT lines
+     - fails on each of them without ``-ginterconnect``
+     - the runner compiles with ``-ginterconnect``
+   * - VOLTAGE and TEMPERATURE as ``min::max``, also with ``-include_typ``
+     - prints "SDF ERROR: Chosen value not defined"
+     - the single value is written as the typical one, and a file whose minimum and
+       maximum differ fails
+   * - COND entries for the kit's conditional arcs (96 in fr_trng, all on
+       sg13g2_a22oi_1)
+     - ignores them, and warns with ``-sdf-warn``
+     - dropped, so the plain entry that OpenSTA writes for the same pins applies, and a
+       pin pair with only COND entries fails
+
+The first four are the ones that the design review names (R17). Without the edges, the
+falling CLK edge of fr_detff_1 in the test netlist at tt took the rising edge's 406 ps
+instead of 472 ps, and Icarus printed nothing (``pytest tests/test_sdf.py`` of
+2026-12-23). The COND count is that of ``make sdf`` of the same day.
+
+How the CLK edges are found
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same OpenSTA run, the writer lists every arc set of every instance in the order
+in which ``write_sdf`` visits them, with the CLK edge and the delay of each arc. The post
+step pairs the IOPATH entries of each pin pair with that list in order. Each rise and fall
+triple must agree with its arc set's delay within half a unit of the last written digit
+(0.5 ps). Where a pin pair has more than one plain entry, each entry must come from an arc
+set of a single CLK edge, and it is written ``(IOPATH (posedge CLK) Q ...)`` or
+``(IOPATH (negedge CLK) Q ...)``. OpenSTA 3.1.0 writes the ``falling_edge`` arc first. A
+file whose CLK-to-Q lines are in another order than the list fails, rather than being
+relabelled.
+
+The post step also fails on a missing or empty file, a missing arc list, a value that is
+not a number, an unclosed parenthesis, a construct it does not read (INCREMENT, PATHPULSE,
+an IOPATH that already names an edge), an entry count that differs from OpenSTA's arc
+sets, an escaped name and a name that Icarus takes for an SDF keyword (an instance named
+``delay`` or ``hold``, for example).
+
+Limits
+~~~~~~
+
+The kit's models set a time precision of 10 ps (``timescale 1ns/10ps``), so Icarus
+rounds the SDF delay of a kit cell to 10 ps. The library's models keep 1 ps.
+
+Icarus could not place an INTERCONNECT delay on a two-bit vector net with one bit unused
+(``tests/cases/sdf/partial_bus.v``). It prints "VPI error: Could not insert
+intermodpath", and the runner fails. The vector nets of fr_trng annotate cleanly.
+
+Tests
+~~~~~
+
+``tests/test_sdf.py`` holds the tests, with its own cases in ``tests/cases/sdf``. The
+test netlist ``pair.v`` holds one sg13g2_dlygate4sd3_1 and one fr_detff_1. OpenSTA writes
+its SDF at each corner with the input slew and loads of ``pair.sdc``, which lie between
+the Liberty grid points, so that the models' own delays cannot pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Expected
+   * - delay cell A to X in Icarus, both edges
+     - the SDF value rounded to 10 ps
+   * - fr_detff_1 CLK to Q in Icarus, both CLK edges and both Q edges
+     - the SDF value, which must equal the Liberty table read at 200 ps and 50 fF within
+       0.5 ps, and the two CLK edges must differ by more than 2 ps
+   * - OpenSTA's raw SDF of the test netlist and of fr_trng in the runner
+     - fail, on "Chosen value not defined" and "TIMINGCHECK not supported"
+   * - the cleaned SDF with both edges removed, and with the edges exchanged
+     - Icarus is silent, and the testbench fails on the falling-edge delays
+   * - fr_trng with ``build/sdf/fr_trng_CORNER.sdf``, both rings released for 20 ns
+     - no SDF message, and both taps toggle
+   * - ``capture.sdf`` and ``cond.sdf`` through the post step
+     - the committed ``capture_clean.sdf`` and ``cond_clean.sdf``
+   * - ``swapped.sdf``, ``missing_clk_to_q.sdf``, ``no_typical.sdf``, ``garbled.sdf``,
+       ``truncated.sdf``, ``keyword_instance.sdf``, ``header_span.sdf``,
+       ``cond_only.sdf``, an empty file, a missing file or arc list, a garbled arc
+     - fail
+   * - OpenSTA's delay 0.4996 ps and 0.5004 ps from the written value, on each side
+     - pass and fail
+   * - ``partial_bus.v``, and ``width_warning.v``, whose net is wider than its pin
+     - the runner fails

@@ -175,7 +175,9 @@ Findings
      - the reset-state test (:doc:`ring`) compiles with ``-gspecify``, holds the reference
        ring in reset and fails on any input of fr_trng that its drive table leaves out, so
        sample_clk must be given a level when it is added; it annotates no SDF (``make
-       unit`` of 2026-12-22). The windows per corner, the SDF check and the early-request
+       unit`` of 2026-12-22). The SDF check is ``tests/test_sdf.py`` (:doc:`block`), in
+       which one delay cell's simulated delay equals its SDF value rounded to the kit's
+       10 ps (``make unit`` of 2026-12-23). The windows per corner and the early-request
        fault are planned with the FIFO
    * - R15
      - A committed CDL view that no rebuild compares can keep an old width after a
@@ -206,8 +208,12 @@ Findings
        TIMINGCHECK blocks are left out, because the model takes its windows from the
        Liberty. Icarus runs with ``-gspecify -ginterconnect`` and every other SDF warning
        fails the run.
-     - not built yet (the FIFO testbench). OpenSTA 3.1.0 still writes both CLK-to-Q arcs
-       of fr_detff_1 as ``IOPATH CLK Q``
+     - ``tests/test_sdf.py`` (:doc:`block`): the CLK-to-Q delays of fr_detff_1 in Icarus
+       equal the Liberty values at both CLK edges, at tt and ss, OpenSTA's raw SDF fails
+       the runner, and the routed fr_trng runs with its cleaned SDF at both corners
+       without an SDF message (``make unit`` of 2026-12-23). OpenSTA 3.1.0 still writes
+       both CLK-to-Q arcs of fr_detff_1 as ``IOPATH CLK Q``. The FIFO testbench is not
+       built yet
    * - R18
      - A sampler check that judges the ring stage fails a good sampler. D is the stage
        through an inverter, and it moves 34 ps (tt) to 55 ps (ss) after the stage, so

@@ -195,7 +195,7 @@ Each model is a state-holding UDP made from the statetable, with a ``specify`` b
 delays are the tt table entries at the second slew and second load (96.6 ps and 23.4 fF).
 A path is written ``(A => Q)`` for a positive-unate arc and ``(R -=> Q)`` for a
 negative-unate one. Compile with ``iverilog -gspecify`` and annotate SDF from your own
-routed block for real delays.
+routed block for real delays, as :doc:`block` describes for fr_trng.
 
 The model of fr_detff_1 is an edge-sensitive UDP that takes D at both CLK edges, with the
 paths ``(posedge CLK => (Q : D))`` and ``(negedge CLK => (Q : D))``. Icarus parses
