@@ -338,7 +338,9 @@ fickle_ring.sdf`` then rewrites that file into a form that Icarus reads correctl
      - ``FR_CORNER_SS``
 
 OpenSTA's own file stays beside it as ``fr_trng_CORNER.raw.sdf``, with OpenSTA's list of
-arc sets (``.raw.arcs``) and its log. For another netlist, run the module yourself:
+arc sets (``.raw.arcs``) and its log. The writer stops when an instance has no Liberty
+cell or when OpenSTA prints any message, because a warning such as a SPEF net that is not
+found changes the delays. For another netlist, run the module yourself:
 
 .. code-block:: sh
 
@@ -446,8 +448,8 @@ intermodpath", and the runner fails. The vector nets of fr_trng annotate cleanly
 Tests
 ~~~~~
 
-``tests/test_sdf.py`` holds the tests, with its own cases in ``tests/cases/sdf``. The
-test netlist ``pair.v`` holds one sg13g2_dlygate4sd3_1 and one fr_detff_1. OpenSTA writes
+``tests/test_sdf.py`` holds the tests, with its own cases in ``tests/cases/sdf``. ``make
+unit`` runs them, and the tests on fr_trng need ``make sdf`` first. The test netlist ``pair.v`` holds one sg13g2_dlygate4sd3_1 and one fr_detff_1. OpenSTA writes
 its SDF at each corner with the input slew and loads of ``pair.sdc``, which lie between
 the Liberty grid points, so that the models' own delays cannot pass.
 
@@ -473,7 +475,13 @@ the Liberty grid points, so that the models' own delays cannot pass.
        ``truncated.sdf``, ``keyword_instance.sdf``, ``header_span.sdf``,
        ``cond_only.sdf``, an empty file, a missing file or arc list, a garbled arc
      - fail
+   * - ``capture.sdf`` with INCREMENT, PATHPULSE, an edge on an IOPATH port, an escaped
+       instance name or an unknown TIMESCALE
+     - fail
    * - OpenSTA's delay 0.4996 ps and 0.5004 ps from the written value, on each side
      - pass and fail
+   * - the writer on ``unknown_cell.v``, with ``unknown_port.sdc``, with a wrong top
+       module, on a file that is no netlist and on a missing netlist
+     - fail
    * - ``partial_bus.v``, and ``width_warning.v``, whose net is wider than its pin
      - the runner fails

@@ -49,6 +49,24 @@ def test_bad_case_fails(tmp_path, case, arcs, reason):
     assert not out.exists()
 
 
+# constructs that OpenSTA does not write and the post step does not read
+@pytest.mark.parametrize("old, new, reason", [
+    ("(ABSOLUTE", "(INCREMENT", r"\(INCREMENT ...\) in DELAY is not read"),
+    ("(IOPATH CLK Q (0.422", "(IOPATH (posedge CLK) Q (0.422", "an edge on a port is not expected"),
+    ("    (IOPATH CLK Q (0.422", "    (PATHPULSE CLK Q (0.1) (0.2))\n    (IOPATH CLK Q (0.422",
+     r"\(PATHPULSE ...\) in ABSOLUTE is not read"),
+    ("(INSTANCE capture)", "(INSTANCE capture\\[0\\])", r"'capture\\\[0\\\]' is escaped"),
+    ("(TIMESCALE 1ns)", "(TIMESCALE 1 fortnight)", "cannot read the TIMESCALE"),
+])
+def test_unread_construct_fails(tmp_path, old, new, reason):
+    text = (CASES / "capture.sdf").read_text()
+    assert old in text
+    case = tmp_path / "case.sdf"
+    case.write_text(text.replace(old, new, 1))
+    with pytest.raises(SdfError, match=reason):
+        clean_file(case, CASES / "capture.arcs", tmp_path / "out.sdf")
+
+
 @pytest.mark.parametrize("missing", ["sdf", "arcs"])
 def test_missing_file_fails(tmp_path, missing):
     sdf = tmp_path / "none.sdf" if missing == "sdf" else CASES / "capture.sdf"
