@@ -8,13 +8,15 @@ vss vss 0 0
 vring_reset ring_reset_b 0 pwl(0 0 1n 0 1.02n {vdd})
 vref_reset ref_reset_b 0 pwl(0 0 1n 0 1.02n {vdd})
 
-* pipeline at rest
+* sampler and pipeline at rest
+vsample_clk sample_clk 0 0
 vin_req in_req 0 0
 vout_ack out_ack 0 0
 
-xdut ring_reset_b ring_tap ref_reset_b ref_tap in_req in_ack out_req out_ack vdd vss fr_trng
+xdut ring_reset_b ring_tap ref_reset_b ref_tap sample_clk random_bit in_req in_ack out_req out_ack vdd vss fr_trng
 cring_tap ring_tap 0 5f
 cref_tap ref_tap 0 5f
+crandom_bit random_bit 0 5f
 
 * a 10 ps step is within 0.3 percent of a run capped at 1 ps
 .tran 10p 95n

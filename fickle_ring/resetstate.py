@@ -14,6 +14,7 @@ MIN_TOGGLES = 20
 DRIVE = {
     "ring_reset_b": (0, 1),
     "ref_reset_b": (0, 0),
+    "sample_clk": (0, 0),
     "in_req": (0, 0),
     "out_ack": (0, 0),
 }

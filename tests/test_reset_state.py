@@ -105,8 +105,8 @@ def test_broken_netlist_fails(tmp_path, monkeypatch, capfd, broken_block, case, 
 
 
 def test_undriven_input_fails(tmp_path, monkeypatch, broken_block):
-    with pytest.raises(ResetStateError, match="input sample_clk is not in the drive table"):
-        run_bench(broken_block("sample_clock"), tmp_path, monkeypatch)
+    with pytest.raises(ResetStateError, match="input fifo_reset_b is not in the drive table"):
+        run_bench(broken_block("undriven_input"), tmp_path, monkeypatch)
 
 
 # The bench does not check the order of the stages, so this broken ring passes. The case

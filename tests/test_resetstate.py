@@ -20,12 +20,12 @@ def test_block_inputs_match_the_table():
 
 
 def test_undriven_input_is_reported(broken_block):
-    inputs = input_ports(broken_block("sample_clock"))
-    assert drive_faults(inputs) == ["input sample_clk is not in the drive table and would float"]
+    inputs = input_ports(broken_block("undriven_input"))
+    assert drive_faults(inputs) == ["input fifo_reset_b is not in the drive table and would float"]
 
 
 def test_table_port_that_is_no_input_is_reported():
-    faults = drive_faults(["in_req", "ref_reset_b", "ring_reset_b"])
+    faults = drive_faults(["in_req", "ref_reset_b", "ring_reset_b", "sample_clk"])
     assert faults == ["the drive table names out_ack, which is no input of the block"]
 
 

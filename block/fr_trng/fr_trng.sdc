@@ -1,4 +1,6 @@
 # fr_trng constraints
 
-# The block has no clock. The ring and the pipeline are self-timed.
+# The rings and the pipeline are self-timed. sample_clk is not declared as a clock,
+# because it samples a free-running ring that no clock can time, and so CTS adds no buffer
+# to it and the netlist stays as written.
 current_design fr_trng

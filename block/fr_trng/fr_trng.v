@@ -1,10 +1,12 @@
 // fr_trng random-bit block
 
-module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, in_req, in_ack, out_req, out_ack);
+module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, sample_clk, random_bit, in_req, in_ack, out_req, out_ack);
   input ring_reset_b;
   output ring_tap;
   input ref_reset_b;
   output ref_tap;
+  input sample_clk;
+  output random_bit;
   input in_req;
   output in_ack;
   output out_req;
@@ -35,6 +37,14 @@ module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, in_req, in_ack, ou
   wire tap_b;
   sg13g2_inv_1 tap_inv (.A(ring[0]), .Y(tap_b));
   sg13g2_buf_1 tap_buf (.A(tap_b), .X(ring_tap));
+
+  // double-edge sampler
+  // ring_8 is a set stage half a ring from the tapped ring_0, so the tap and the sampler
+  // load the same kind of stage by one minimum inverter each.
+  wire sample_d, sample_q;
+  sg13g2_inv_1 sample_inv (.A(ring[8]), .Y(sample_d));
+  fr_detff_1 sampler (.D(sample_d), .CLK(sample_clk), .Q(sample_q));
+  sg13g2_buf_1 sample_buf (.A(sample_q), .X(random_bit));
 
   // reference ring of sg13g2_stdcell C-elements
   // Each stage is the majority Q = F.rb + Q.(F + rb) with rb = not R, as an A22OI of F, Q, rb
@@ -144,16 +154,11 @@ module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, in_req, in_ack, ou
   fr_c2_1 pipe_3 (.A(stage[2]), .B(ack_b[3]), .Q(out_req));
 
   // spare cells
-  // Each input has its own tie cell. The spares see both C-element inputs low and hold Q
-  // low, and RESET_B is tied high, which leaves reset inactive. The flip-flop has D and CLK
-  // low; with no clock edge its Q keeps the level it powered up with and drives nothing.
+  // Each input has its own tie cell. The spare sees both C-element inputs low and holds Q
+  // low, and RESET_B is tied high, which leaves reset inactive.
   wire spare_c2r_a, spare_c2r_b, spare_c2r_reset_b;
   sg13g2_tielo spare_tie_c2r_a (.L_LO(spare_c2r_a));
   sg13g2_tielo spare_tie_c2r_b (.L_LO(spare_c2r_b));
   sg13g2_tiehi spare_tie_c2r_reset_b (.L_HI(spare_c2r_reset_b));
   fr_c2r_1 spare_c2r (.A(spare_c2r_a), .B(spare_c2r_b), .RESET_B(spare_c2r_reset_b), .Q());
-  wire spare_detff_d, spare_detff_clk;
-  sg13g2_tielo spare_tie_detff_d (.L_LO(spare_detff_d));
-  sg13g2_tielo spare_tie_detff_clk (.L_LO(spare_detff_clk));
-  fr_detff_1 spare_detff (.D(spare_detff_d), .CLK(spare_detff_clk), .Q());
 endmodule
