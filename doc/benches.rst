@@ -27,6 +27,11 @@ prints every figure of one bench without judging the rest of the library.
        fr_trng (:doc:`ring`)
      - 500 MHz, 100 MHz and 1.0 at least
      - tt and ss (speedup at tt)
+   * - ``sampler.sp``
+     - ``sampler.mismatches``, the sample_clk edges of the extracted fr_trng at which
+       ``random_bit`` misses the sampler's D or a rail (:doc:`block`)
+     - 0 at most
+     - tt and ss
 
 Output balance
 --------------
@@ -72,6 +77,100 @@ The cut-feedback fault (``tests/faults/cut_feedback.patch``) removes the feedbac
 fr_c2_1 from its schematic and its layout description alike, so the copy still passes
 LVS. In that copy the hold bench gives 0.51 mV at tt and 1080 mV at ss, where Q collapses
 to ground, so ``spec:hold_state`` fails at ss and the fault is caught.
+
+Sampler
+-------
+
+The sampler bench runs the extracted fr_trng with the reference ring held in reset. It
+releases the custom ring at 1 ns and drives ``sample_clk`` from 2 ns at 575 MHz with
+50 ps ramps, for 64 edges that are judged and one more that closes the last bit. 575 MHz
+is no simple fraction of the custom ring's frequency at either corner, so the phase at
+which the edges meet the ring walks through the ring period. The deck writes three
+waveforms with ``wrdata`` into its run folder: the flip-flop's D net
+(``v(xdut.sample_d)``), ``sample_clk`` and ``random_bit``. The post step,
+``python -m fickle_ring.sampler --edges 64``, judges them against the Liberty of the
+corner that ``SIGNOFF_CORNER`` names, and prints ``mismatches`` and ``judged``.
+
+The bench judges D, never the ring stage. D is stage 8 inverted and one inverter delay
+later, so the stage's own edges are neither the level nor the timing that the flip-flop
+sees.
+
+.. list-table:: Judging rules
+   :header-rows: 1
+
+   * - Item
+     - Rule
+   * - edge
+     - a 50 percent crossing of ``sample_clk``, with its 20 to 80 percent slew
+   * - D crossing
+     - a 50 percent crossing of D, with its own 20 to 80 percent slew
+   * - D's level at an edge
+     - the side of 50 percent that D is on at the edge
+   * - window
+     - from the setup before the edge to the hold after it: ``setup_rising`` and
+       ``hold_rising`` at a rising edge, ``setup_falling`` and ``hold_falling`` at a
+       falling one, ``rise_constraint`` for a rising D crossing and ``fall_constraint``
+       for a falling one, interpolated at the crossing's slew and the edge's slew
+   * - judged edge
+     - no D crossing lies strictly inside the window, and none at the edge itself
+   * - bit
+     - ``random_bit`` 20 ps before the next edge's 50 percent crossing
+   * - mismatch
+     - a judged edge whose bit is on the other side of 50 percent from D's level, or any
+       edge whose bit is more than 10 percent of the supply from both rails
+
+A negative setup or hold counts as zero, so every window contains its edge. A negative
+setup lets D move shortly after the edge and still be captured at its new level, where D's
+level at the edge is the old one, so such an edge is left out rather than counted as a
+miss. Table lookups between grid points are bilinear, and beyond the grid they are linear,
+as in Liberty readers. In the sign-off run of :doc:`block` every slew lay inside the grid.
+
+The post step exits non-zero, so the bench fails, when:
+
+* fewer than half of the edges are judged, or the judged edges leave out a clock edge
+  direction or a level of D
+* the waveforms hold a count of edges other than ``--edges`` plus one
+* an edge, or a D crossing near an edge, has no whole 20 to 80 percent ramp
+* the waveform file is missing or empty, its columns are not the three named above (a
+  deck that writes the ring stage is refused), or a row is short, not a number or out of
+  time order
+* ``SIGNOFF_CORNER`` or ``SIGNOFF_VDD`` is unset, there is no Liberty file for the corner,
+  or its ``nom_voltage`` is not the corner's supply
+* a setup or hold table of fr_detff_1's pin D is missing, related to another pin, or does
+  not fill its index
+
+``tests/test_sampler_post.py`` tests the post step on waveforms that it writes from
+breakpoints, against ``tests/cases/sampler/windows.lib``, a Liberty file with flat
+windows of unequal size for every clock edge and D edge. ``windows.lib`` has a negative
+setup for D falling at a falling edge, so the clamping to the edge is tested too.
+
+.. list-table:: Tests of the post step
+   :header-rows: 1
+
+   * - Test
+     - Expected
+   * - ``stretch.toml``, six judged edges written by hand, with a table of the
+       expected verdict of each edge
+     - 2 mismatches (a wrong bit and a bit off the rails) and 5 edges judged, which the
+       test also works out from the crossing times alone
+   * - ``post_wrong_edge.patch``, ``post_wrong_polarity.patch``,
+       ``post_early_read.patch``, ``post_no_edge.patch`` and ``post_no_window.patch`` on a
+       copy of the post step: D taken at the next edge, the bit expected inverted, the bit
+       read just after the edge, no bit compared with D, no window applied
+     - each changes the figures of ``stretch.toml`` or fails, so the test catches it
+   * - a D crossing 1 ps inside and 1 ps outside the setup and the hold, for each clock
+       edge and D edge, and one exactly at the edge
+     - inside is not judged, outside is judged at the right level
+   * - a bit at 0.119 V, 0.121 V, 1.079 V and 1.081 V with a 1.2 V supply
+     - only 0.121 V and 1.079 V are off the rails
+   * - 3 and 2 of 6 edges judged
+     - 3 passes, 2 fails
+   * - the cases of the list above, and a garbled Liberty file
+     - fail
+
+The figures of the sign-off run are in :doc:`block`. Each corner's run costs less than the
+ring bench, because it simulates 57.7 ns against 95 ns. ``make check`` prints the
+analysis time of both benches after the sign-off run.
 
 Constraint bench
 ----------------

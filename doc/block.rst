@@ -9,7 +9,7 @@ uses every row cell as it is drawn now and that its merged GDS passes the kit's 
 LVS.
 
 The block is also a cell of the sign-off configuration, with no row and no LEF, so that
-``signoff extract`` writes the parasitic netlist of both rings for the ring bench. Its
+``signoff extract`` writes its parasitic netlist for the ring and sampler benches. Its
 schematic, ``build/schematic/fr_trng.spice``, is written from the source netlist by
 ``python -m fickle_ring.blockspice`` and never from the layout. The ring bench stands in
 for the logic check, because the rings never settle.
@@ -37,20 +37,24 @@ has no role yet.
      - sg13g2_inv_1 on stage 0 of each ring, then sg13g2_buf_1 to ``ring_tap`` and
        ``ref_tap``
      - built
+   * - sampler
+     - sg13g2_inv_1 on stage 8 of the custom ring, fr_detff_1 clocked by ``sample_clk``,
+       then sg13g2_buf_1 to ``random_bit``
+     - built
    * - pipeline control
      - four fr_c2_1, each taking the request from the left and the inverted acknowledge
        from the right through a sg13g2_inv_1
      - control only, no data path or reset
    * - spare cells
-     - one fr_c2r_1, inputs tied low and RESET_B tied high, and one fr_detff_1 with D and
-       CLK tied low, each input through its own kit tie cell
+     - one fr_c2r_1, inputs tied low and RESET_B tied high, each input through its own kit
+       tie cell
      - built
 
 While ``ring_reset_b`` is low the custom ring's even stages hold 1, 0, 1, 0 and every odd
 stage follows its F input, so the ring holds 1100 repeated: 8 tokens and 8 bubbles in 16
 stages. When ``ring_reset_b`` rises, the ring runs freely. The reference ring does the same
 under ``ref_reset_b``. :doc:`ring` gives both rings' frequencies after extraction. The
-sampler and the FIFO's data path come with their cells.
+FIFO's data path comes with its cells.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -70,6 +74,12 @@ sampler and the FIFO's data path come with their cells.
    * - ref_tap
      - output
      - stage 0 of the reference ring through a minimum inverter and a buffer
+   * - sample_clk
+     - input
+     - clock of the sampler, which takes a bit at both edges
+   * - random_bit
+     - output
+     - the bit taken at the last sample_clk edge, the inverse of stage 8 at that edge
    * - in_req
      - input
      - request into the pipeline (two-phase)
@@ -82,6 +92,112 @@ sampler and the FIFO's data path come with their cells.
    * - out_ack
      - input
      - acknowledge from the consumer
+
+The sampler
+-----------
+
+Stage 8 of the custom ring drives a sg13g2_inv_1, whose output is the D input of
+fr_detff_1, and a sg13g2_buf_1 drives the flip-flop's Q out as ``random_bit``. Stage 8 is
+a set stage (fr_strss_1) like the tapped stage 0 and sits half a ring away from it, so the
+tap and the sampler load the same kind of stage by one minimum inverter input each, and
+no stage carries two loads. The inverter keeps the flip-flop's D capacitance off the ring
+and gives D a fast edge, where the flip-flop's setup and hold windows are short
+(:doc:`cells`).
+
+fr_detff_1 takes D at both edges of ``sample_clk``, so the sampler gives two bits a
+sample_clk period, and a 500 MHz clock gives 1 Gbit/s. Each bit is the inverse of stage 8
+as it was at the edge. Each half period of sample_clk must cover the delay from the edge to a settled ``random_bit`` plus
+the setup of whatever reads it. With 5 fF on ``random_bit``, the sampler bench measured
+0.28 to 0.35 ns at tt. At ss it measured 0.52 to 0.56 ns where D was steady over the
+flip-flop's window and up to 0.63 ns where the ring moved D inside it, which a sampler of
+a free-running ring meets often.
+
+Note that the flip-flop can stay undecided for longer than a half period after such an
+edge. At one edge at ss, where D rose 29 ps before a falling sample_clk edge,
+``random_bit`` held 0 V until after the next edge and only then rose, 0.96 ns after the
+first edge, to the next edge's bit. Read ``random_bit`` just before each edge, as the
+bench does. ``sample_clk``
+may stop at either level, and the last bit then stays on ``random_bit``.
+
+Sampler bench
+~~~~~~~~~~~~~
+
+The sampler bench (``benches/sampler.sp``, :doc:`benches`) runs the extracted block at tt
+and ss and counts the sample_clk edges at which ``random_bit`` misses the level that D
+had at the edge, or has not reached a rail by the next edge. It proves that the flip-flop
+captures the ring after extraction, with its routed loads, at both clock edges. It does not
+show that the bits are random. The benches run without transient noise, so the simulated
+ring is strictly periodic, and the bits come in runs of equal values while the sampled
+phase walks slowly through the ring period (mostly runs of five at ss). The entropy of the
+sampler comes from the ring's jitter in silicon, which no test of this project measures.
+
+.. list-table:: Sampler bench in ``signoff run signoff/fickle_ring.toml -j 2`` of 2026-12-23
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - sample_clk edges
+     - 64
+     - 64
+   * - edges judged, with D steady over the window
+     - 44
+     - 46
+   * - ``sampler.mismatches`` (limit 0)
+     - 0
+     - 0
+   * - D slew, 20 to 80 percent
+     - 23 to 36 ps
+     - 37 to 68 ps
+   * - sample_clk edge to ``random_bit``, 50 percent points
+     - 0.28 to 0.35 ns
+     - 0.52 to 0.63 ns
+   * - ngspice analysis time, one thread
+     - 125.1 s
+     - 123.8 s
+
+The slews and delays were read from the waveform files of the same run with the post
+step's own functions.
+
+Testing the sampler in Icarus
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_sampler.py`` runs the cocotb testbench ``tests/sampler_bench.py`` on the
+block netlist in Icarus Verilog, built as the reset-state test builds it (:doc:`ring`):
+``-gspecify``, the library's models and the kit's, and no SDF. The other inputs follow the
+reset-state drive table.
+
+#. The ring is held in reset while sample_clk makes four edges. ``random_bit`` must
+   read 0, the inverse of stage 8, before each next edge.
+#. The ring is released with sample_clk held, and the test records D for 10 ns. Without
+   back-annotated delays the model ring repeats exactly, so the test takes D's period and
+   the length of each level from the last 8 periods (620 ps, 321 ps high and 299 ps low
+   in the run of 2026-12-23), and fails if they vary by more than 1 ps.
+#. The test places 48 edges, at least 1 ns apart, each in the middle of a D level chosen
+   at random from a fixed seed. Half a level must be longer than the model's widest
+   setup or hold window at tt (135 ps), or the test fails.
+#. At each edge, ``random_bit`` read 10 ps before the next edge must be the inverse of
+   stage 8 at the edge, and D must have the level that the test aimed at. ``random_bit``
+   must never be X or Z after the release, and the 48 edges must hold both levels at
+   both clock edges.
+
+The edges avoid D's changes on purpose. The model drives Q unknown when D moves inside a
+window, so a free-running clock would make X bits by design, and the windows are judged
+by the sampler bench instead. The test takes about 1 s. Each failing case below is a
+patch that the test applies to a copy of the block netlist.
+
+.. list-table:: Failing cases of the sampler test
+   :header-rows: 1
+
+   * - Case
+     - Fault
+     - Failure
+   * - ``tests/cases/sampler/block_true_stage.patch``
+     - a sg13g2_buf_1 in place of the sampler's inverter
+     - random_bit = 1 after the first edge in reset, where stage 8 was 1
+   * - ``tests/cases/sampler/block_bypass.patch``
+     - ``random_bit`` buffered from D, past the flip-flop
+     - random_bit misses the inverse of stage 8 at the second edge after release
 
 Rules for the FIFO
 ------------------
@@ -184,7 +300,7 @@ flow:
    check_library_cells fr_*
 
 The platform's power ring needs a core of at least 100 um with 20 um of die around it, so
-the block's die is 142.56 um by 142.38 um although its cells take about 1160 um2.
+the block's die is 142.56 um by 142.38 um although its cells take about 1210 um2.
 
 Netlist comparison
 ------------------
@@ -277,16 +393,18 @@ well:
        left out, a missing LEF
      - fail
 
-The check passed on ``make block`` of 2026-12-23 at 03:38 UTC, with the committed LEF, no
-net violation and no pin violation, so antenna repair stays off and no antenna diode enters
-the netlist. The check took 0.2 s of that run.
+The check passed on ``make block NUM_CORES=2`` of 2026-12-23 at 04:12 UTC, with the
+sampler in place and the committed LEF, no net violation and no pin violation, so antenna
+repair stays off and no antenna diode enters the netlist. The check took 0.2 s of that
+run.
 
 Results
 -------
 
-These figures come from the run of ``.ci/run`` on a clean clone on 2026-12-23 at 00:29 UTC,
-after the re-sizing of the ring stages, on an 8-core machine with NUM_CORES = 4: the flow's report, the routed item of
-``signoff run`` and the stage times that ``make check`` prints.
+These figures come from ``make block NUM_CORES=2`` of 2026-12-23 at 04:12 UTC, with the
+sampler in place, and the routed item of ``signoff run signoff/fickle_ring.toml -j 2`` on
+the same block. Its detailed-routing log matched, iteration by iteration, a run of the same
+netlist with the configuration's NUM_CORES = 4.
 
 .. list-table::
    :header-rows: 1
@@ -294,17 +412,19 @@ after the re-sizing of the ring stages, on an 8-core machine with NUM_CORES = 4:
    * - Figure
      - Value
    * - instances of the netlist
-     - 97: 21 ``fr_`` cells, and 76 kit cells (31 inverters, 2 buffers, 16 OR2, 16 A22OI,
+     - 100: 22 ``fr_`` cells, and 78 kit cells (32 inverters, 3 buffers, 16 OR2, 16 A22OI,
        4 NAND2, 4 NOR2, 3 tie cells)
    * - cell area
-     - 1161 um2, of which 578.8 um2 is ``fr_`` cells
+     - 1214 um2, of which 618.7 um2 is ``fr_`` cells
    * - fill cells added
-     - 695
+     - 682
    * - die
      - 142.56 um by 142.38 um, core utilisation 12 percent
    * - netlist comparison
      - passes after synthesis, floorplan, placement, CTS, routing and finish
+   * - detailed routing
+     - 0 violations
    * - kit DRC and LVS of the merged GDS
-     - no violation, 640 devices match (routed item)
+     - no violation, 672 devices match (routed item)
    * - flow time
-     - 61 s wall, 143 s CPU, netlist comparisons included
+     - 105 s wall, 170 s CPU, netlist comparisons included

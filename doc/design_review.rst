@@ -173,10 +173,9 @@ Findings
        ``-gspecify``, and any SDF warning fails the run. The reset-state test holds
        sample_clk still and the reference ring in reset.
      - the reset-state test (:doc:`ring`) compiles with ``-gspecify``, holds the reference
-       ring in reset and fails on any input of fr_trng that its drive table leaves out, so
-       sample_clk must be given a level when it is added; it annotates no SDF (``make
-       unit`` of 2026-12-22). The windows per corner, the SDF check and the early-request
-       fault are planned with the FIFO
+       ring in reset, holds sample_clk low and fails on any input of fr_trng that its drive
+       table leaves out; it annotates no SDF (``make unit`` of 2026-12-23). The windows
+       per corner, the SDF check and the early-request fault are planned with the FIFO
    * - R15
      - A committed CDL view that no rebuild compares can keep an old width after a
        re-size, and a user's KLayout LVS then fails.
@@ -216,7 +215,8 @@ Findings
      - sampler.mismatches judges the level and steadiness of the flip-flop's D net, with
        that corner's Liberty setup and hold at the measured slews, and reads random_bit
        just before the next edge.
-     - not built yet (the sampler)
+     - the sampler bench and the tests of its post step (:doc:`benches`): 0 mismatches,
+       44 of 64 edges judged at tt and 46 at ss (``signoff run`` of 2026-12-23)
    * - R19
      - The constraint bench did not fit the CI budget. 256 fr_detff_1 searches of about 12
        runs and 1024 release-window searches add 50 to 60 core-minutes.

@@ -110,6 +110,41 @@ bench deck with ngspice's ``acct`` option (2026-12-22, before the re-sizing), th
 sparse solver spent 81 percent of the run factoring the matrix, and KLU took the same run
 from 77 s to 13 s of CPU, so the sign-off configuration selects KLU.
 
+With the sampler
+~~~~~~~~~~~~~~~~
+
+The sampler (:doc:`block`) adds one sg13g2_inv_1 input to stage 8 of the custom ring, and
+the block was placed and routed again with it. The figures below come from
+``signoff run signoff/fickle_ring.toml -j 2`` of 2026-12-23 on that block, against the
+clean-clone run above. The custom ring lost under 1 percent at both corners.
+
+.. list-table:: Ring bench without and with the sampler
+   :header-rows: 1
+
+   * - Figure
+     - tt without
+     - tt with
+     - ss without
+     - ss with
+   * - custom ring, ``custom_mhz``
+     - 2048.2 MHz
+     - 2031.5 MHz (-0.82 %)
+     - 1283.3 MHz
+     - 1272.6 MHz (-0.84 %)
+   * - reference ring, ``reference_mhz``
+     - 1007.6 MHz
+     - 1010.4 MHz (+0.28 %)
+     - 625.7 MHz
+     - 627.6 MHz (+0.31 %)
+   * - speedup
+     - 2.033
+     - 2.011 (-1.10 %)
+     - 2.051
+     - 2.028 (-1.14 %)
+
+The stretch goal of a speedup of 2.0 is still met at both corners. The reference ring's
+small gain comes from the new placement and routing, since nothing was added to it.
+
 Settling after release
 ----------------------
 
@@ -319,7 +354,7 @@ have moved, so each firing takes the slower of the F-to-Q and R-to-Q arcs at tha
 with the input slews of the neighbouring stages' outputs. The R arc, which includes the
 stage's inverter, is the slower one at every firing. The period is four mean firings.
 
-.. list-table:: Estimate against the bench at tt, ``signoff run`` before and after the re-sizing
+.. list-table:: Estimate against the bench at tt, ``signoff run`` before and after the re-sizing, and with the sampler
    :header-rows: 1
 
    * - Sizes
@@ -337,6 +372,11 @@ stage's inverter, is the slower one at every firing. The period is four mean fir
      - 2102.1 MHz
      - 2048.2 MHz
      - 0.974
+   * - after, with the sampler
+     - 119.7 ps
+     - 2088.0 MHz
+     - 2031.5 MHz
+     - 0.973
 
 The estimate is 3 to 5 percent fast. Liberty times each arc with the other input long
 settled, while in the ring F and R of a stage move close together, which is known to slow
@@ -416,6 +456,9 @@ Every input of fr_trng is driven from one table in ``fickle_ring/resetstate.py``
    * - ref_reset_b
      - 0
      - 0
+   * - sample_clk
+     - 0
+     - 0
    * - in_req
      - 0
      - 0
@@ -426,7 +469,9 @@ Every input of fr_trng is driven from one table in ``fickle_ring/resetstate.py``
 The reference ring stays in reset for the whole run, because the kit's models have zero
 delays and a free reference ring would be a zero-delay loop. Before it simulates, the test
 reads the block's ports through Yosys and fails if the table leaves out an input, so an
-input added later (a sampler clock, for example) must be given a level in the table.
+input added later (the FIFO's reset, for example) must be given a level in the table.
+``sample_clk`` is held low, so the sampler never clocks in this test, and
+:doc:`block` describes the sampler's own test.
 
 The test requires the following:
 
@@ -456,8 +501,8 @@ applies fails the test.
    * - ``tests/cases/reset_state/closed_wrong.patch``
      - ring_0 takes F from ring_1 and R from ring_15
      - the ring stops after a few firings, ring[0] never toggles
-   * - ``tests/cases/reset_state/sample_clock.patch``
-     - an input sample_clk that the table does not name
+   * - ``tests/cases/reset_state/undriven_input.patch``
+     - an input fifo_reset_b that the table does not name
      - refused before simulation
    * - the lost_token fault of ``signoff run``
      - ring_4 is a fr_strsr_1 reset stage instead of a fr_strss_1 set stage
