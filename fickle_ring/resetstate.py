@@ -19,6 +19,7 @@ MIN_RESTART = 2
 DRIVE = {
     "ring_reset_b": (0, 1),
     "ref_reset_b": (0, 0),
+    "sample_clk": (0, 0),
     "in_req": (0, 0),
     "out_ack": (0, 0),
 }

@@ -111,8 +111,8 @@ def test_broken_netlist_fails(tmp_path, monkeypatch, capfd, broken_block, case, 
 
 
 def test_undriven_input_fails(tmp_path, monkeypatch, broken_block):
-    with pytest.raises(ResetStateError, match="input sample_clk is not in the drive table"):
-        run_bench(broken_block("sample_clock"), tmp_path, monkeypatch)
+    with pytest.raises(ResetStateError, match="input fifo_reset_b is not in the drive table"):
+        run_bench(broken_block("undriven_input"), tmp_path, monkeypatch)
 
 
 # Both rings start from 1100 and run their free 20 ns in a legal order. Only the stalls
