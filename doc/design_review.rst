@@ -356,7 +356,7 @@ Found while drawing and simulating
        antenna model on it.
      - minor
      - None in the cell, which keeps 26 transistors and 22 sites. The sampler drives D from
-       a kit inverter with a fast edge, where the window is under 50 ps. The LEF gives D
+       a kit inverter with a fast edge, where setup plus hold is under 50 ps at tt. The LEF gives D
        its diffusion area, and the antenna check accepts an input that carries
        ANTENNADIFFAREA alone, with a test that removing it fails (:doc:`block`).
    * - D9
