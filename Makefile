@@ -29,7 +29,7 @@ BLOCK_SCHEMATIC := build/schematic/fr_trng.spice
 STAGE = /usr/bin/time -f "== stage $(1): %e s wall, %U s user + %S s system CPU"
 SUBMAKE = $(MAKE) --no-print-directory
 
-.PHONY: all cells lef extract constraints liberty verilog cdl reports block views template test unit reset-state signoff check ring-times clean
+.PHONY: all cells lef extract constraints liberty verilog cdl reports block views template test unit reset-state signoff check bench-times fifo-budget clean
 
 all: cells lef extract liberty verilog cdl reports block
 
@@ -124,19 +124,24 @@ check:
 	@$(call STAGE,place and route) $(SUBMAKE) block
 	@$(call STAGE,unit tests) $(SUBMAKE) unit
 	@$(call STAGE,signoff run) signoff run $(CONFIG)
-	@$(SUBMAKE) ring-times
+	@$(SUBMAKE) bench-times
 	@$(call STAGE,ring estimate) $(PYTHON) -m fickle_ring.ringestimate --values build/signoff/fickle_ring/spec/values.csv
+	@$(call STAGE,fifo estimate) $(PYTHON) -m fickle_ring.fifobudget --post-log build/signoff/fickle_ring/spec/fifo/tt/post.log
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# ngspice's own time of each ring bench run, which dominates the signoff run
-ring-times:
-	@for corner in $(CORNERS); do \
-	  log=build/signoff/fickle_ring/spec/ring/$$corner/run.log; \
+# ngspice's own time of each run of the ring and fifo benches, which dominate the signoff run
+bench-times:
+	@for bench in ring fifo; do for corner in $(CORNERS); do \
+	  log=build/signoff/fickle_ring/spec/$$bench/$$corner/run.log; \
 	  time=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$log 2>/dev/null); \
 	  test -n "$$time" || { echo "no ngspice time in $$log" >&2; exit 1; }; \
-	  echo "== ring bench at $$corner: $$time s of ngspice analysis"; \
-	done
+	  echo "== $$bench bench at $$corner: $$time s of ngspice analysis"; \
+	done; done
+
+# the FIFO's delay budget at the routed loads, from the Liberty files
+fifo-budget: $(VENV)/.installed
+	$(PYTHON) -m fickle_ring.fifobudget
 
 clean:
 	rm -rf build

@@ -8,11 +8,14 @@ vss vss 0 0
 vring_reset ring_reset_b 0 pwl(0 0 1n 0 1.02n {vdd})
 vref_reset ref_reset_b 0 pwl(0 0 1n 0 1.02n {vdd})
 
-* pipeline at rest
+* FIFO at rest
+vfifo_reset fifo_reset_b 0 0
 vin_req in_req 0 0
+vin_data in_data 0 0
 vout_ack out_ack 0 0
 
-xdut ring_reset_b ring_tap ref_reset_b ref_tap in_req in_ack out_req out_ack vdd vss fr_trng
+xdut ring_reset_b ring_tap ref_reset_b ref_tap fifo_reset_b in_req in_ack in_data in_data in_data in_data
++ out_req out_ack out_data_0 out_data_1 out_data_2 out_data_3 vdd vss fr_trng
 cring_tap ring_tap 0 5f
 cref_tap ref_tap 0 5f
 

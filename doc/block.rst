@@ -9,10 +9,12 @@ uses every row cell as it is drawn now and that its merged GDS passes the kit's 
 LVS.
 
 The block is also a cell of the sign-off configuration, with no row and no LEF, so that
-``signoff extract`` writes the parasitic netlist of both rings for the ring bench. Its
+``signoff extract`` writes its parasitic netlist for the ring and FIFO benches. Its
 schematic, ``build/schematic/fr_trng.spice``, is written from the source netlist by
-``python -m fickle_ring.blockspice`` and never from the layout. The ring bench stands in
-for the logic check, because the rings never settle.
+``python -m fickle_ring.blockspice`` and never from the layout. A bus port keeps its
+brackets in the schematic (``in_data[0]``), as the pin labels of the routed GDS do, so
+that LVS pairs the pins by name. The ring bench stands in for the logic check, because the
+rings never settle.
 
 Contents
 --------
@@ -37,20 +39,22 @@ has no role yet.
      - sg13g2_inv_1 on stage 0 of each ring, then sg13g2_buf_1 to ``ring_tap`` and
        ``ref_tap``
      - built
-   * - pipeline control
-     - four fr_c2_1, each taking the request from the left and the inverted acknowledge
-       from the right through a sg13g2_inv_1
-     - control only, no data path or reset
+   * - FIFO
+     - four stages, each an fr_strsr_1, a request chain of sg13g2_dlygate4sd3_1 and
+       sg13g2_dlygate4sd1_1, an acknowledge delay of one sg13g2_dlygate4sd2_1 and four
+       fr_detff_1
+     - empty after ``fifo_reset_b``
    * - spare cells
-     - one fr_c2r_1, inputs tied low and RESET_B tied high, and one fr_detff_1 with D and
-       CLK tied low, each input through its own kit tie cell
+     - one fr_c2_1 with both inputs tied low, one fr_c2r_1 with its inputs tied low and
+       RESET_B tied high, and one fr_detff_1 with D and CLK tied low, each input through
+       its own kit tie cell
      - built
 
 While ``ring_reset_b`` is low the custom ring's even stages hold 1, 0, 1, 0 and every odd
 stage follows its F input, so the ring holds 1100 repeated: 8 tokens and 8 bubbles in 16
 stages. When ``ring_reset_b`` rises, the ring runs freely. The reference ring does the same
 under ``ref_reset_b``. :doc:`ring` gives both rings' frequencies after extraction. The
-sampler and the FIFO's data path come with their cells.
+sampler is not built yet.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -70,36 +74,172 @@ sampler and the FIFO's data path come with their cells.
    * - ref_tap
      - output
      - stage 0 of the reference ring through a minimum inverter and a buffer
+   * - fifo_reset_b
+     - input
+     - empties the FIFO while low
    * - in_req
      - input
-     - request into the pipeline (two-phase)
+     - request of the producer, one word an edge
    * - in_ack
      - output
-     - acknowledge of the first stage
+     - acknowledge to the producer, one word an edge
+   * - in_data[3:0]
+     - input
+     - word from the producer
    * - out_req
      - output
-     - request out of the last stage
+     - request to the consumer, one word an edge
    * - out_ack
      - input
-     - acknowledge from the consumer
+     - acknowledge of the consumer, one word an edge
+   * - out_data[3:0]
+     - output
+     - word to the consumer
 
-Rules for the FIFO
-------------------
+The FIFO
+--------
 
-The FIFO's data path, its reset and its testbench are not built yet. They will follow
-these rules, and each stands on the pending list until its test exists.
+The FIFO is a two-phase push Muller pipeline of four stages, four bits wide. Stage i has a
+reset C-element, fr_strsr_1, with Q = C(F, not R). F is the request from stage i - 1 (or
+``in_req``) and R is the acknowledge from stage i + 1 (or ``out_ack``). The stage fires
+when a new request has arrived and the stage on its right has taken the previous word. Its
+Q clocks four fr_detff_1, which take the word from the registers of stage i - 1 (or
+``in_data``) at either edge. Q also drives two chains of kit delay cells. The request
+chain to stage i + 1 waits out the CLK to Q delay of the stage's registers and the setup
+time of the next ones. The acknowledge chain to stage i - 1 waits out the hold time of the
+stage's registers. The request chain of stage 3 drives ``out_req``, its registers drive
+``out_data``, and the acknowledge chain of stage 0 drives ``in_ack``.
 
-* The fr_detff_1 model checks setup and hold in procedural code that compares
-  ``$realtime`` stamps of D and of both CLK edges, and drives Q unknown on a violation,
-  because Icarus Verilog parses ``$setup`` and ``$hold`` but never runs them. A test with
-  data just inside the setup window must see Q unknown.
-* The extracted FIFO passes several differing words in ngspice at tt and at ss, and the
-  Icarus testbench runs with routed delays of both corners, because the kit's delay cells
-  and the custom registers need not slow down by the same factor.
-* The producer and consumer reset with the FIFO. They lower in_req and out_ack only
-  after ``fifo_reset_b`` has fallen, hold them low until it has risen, and ignore in_ack
-  and out_req while it is low. A testbench resets after an odd number of words, when
-  every handshake wire is high.
+Every edge of a handshake wire, rising or falling, carries one word. A word is pending
+while the request and its acknowledge differ.
+
+.. list-table:: Handshake of one word
+   :header-rows: 1
+
+   * - Step
+     - Who
+     - What
+   * - 1
+     - producer
+     - puts the word on ``in_data`` while ``in_req`` equals ``in_ack``
+   * - 2
+     - producer
+     - toggles ``in_req``, no earlier than ``in_data`` changes
+   * - 3
+     - FIFO
+     - takes the word in stage 0 and toggles ``in_ack``; from this edge on ``in_data`` may
+       change
+   * - 4
+     - FIFO
+     - moves the word to stage 3 and toggles ``out_req`` after ``out_data`` has settled
+   * - 5
+     - consumer
+     - reads ``out_data`` at or after the ``out_req`` edge and then toggles ``out_ack``;
+       ``out_data`` holds until that edge
+
+Steps 1 to 3 of the next word can overlap steps 4 and 5 of this one. The producer may
+change ``in_data`` and ``in_req`` together, because the C-element of stage 0 delays the
+clock by more than the setup time (see the budget below). The consumer may toggle
+``out_ack`` at once, because ``out_data`` changes only after stage 3 has fired again.
+
+Reset
+~~~~~
+
+While ``fifo_reset_b`` is low every C-element is held at 0, which is the empty state with
+``in_req`` and ``out_ack`` low. The registers have no reset and keep their words, so the
+first word after reset is the first one that counts.
+
+The producer and the consumer must reset with the FIFO. After an odd number of words all
+four handshake wires are high, and lowering ``in_req`` before the reset would send a word,
+because in two-phase signalling that edge is a request. A reset that cleared only the FIFO
+would leave ``in_req`` and ``out_ack`` high, so the consumer would see a request that was
+never sent and stale data would be taken after release (:doc:`design_review`, R12 and
+S3). The rule is therefore:
+
+* The producer and the consumer lower ``in_req`` and ``out_ack`` only after
+  ``fifo_reset_b`` has fallen, and hold them low until it has risen.
+* They ignore ``in_ack`` and ``out_req`` while ``fifo_reset_b`` is low.
+* ``fifo_reset_b`` stays low for at least 2.8 ns.
+
+The minimum width is the reset to output delay of fr_strsr_1 at ss (508.8 ps) plus the
+longest delay chain at ss (862.9 ps, the request chain of stage 3 falling), doubled and
+rounded up to 0.1 ns. Until the chains have settled, a stage can see a request from a
+half-cleared neighbour and fire again on release. Both figures are read from the ss
+Liberty files at the routed loads, as described in the next section.
+
+Delay budget
+~~~~~~~~~~~~
+
+``make fifo-budget`` reads the routed block's SPEF
+(``build/block/results/ihp-sg13g2/fr_trng/base/6_final.spef``) and the Liberty files, and
+prints the budget of every stage. The C-element and the registers come from
+``lib/fickle_ring_tt.lib`` and ``lib/fickle_ring_ss.lib``, and the delay cells from the
+kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``. A
+net's load is its routed wire capacitance from the SPEF plus the input pin capacitances on
+it, and 5 fF more on an output port, as in the fifo bench. The C-element outputs carry 16.0
+to 17.4 fF and the register outputs 6.8 to 9.7 fF. The input ports switch with a 20 ps
+slew, and every inner slew is the transition that the driving cell's table gives, taken
+around the handshake loops until it settles. Each line below is the worst stage and edge
+of the FIFO.
+
+.. list-table:: Budget of one stage, in ps
+   :header-rows: 1
+
+   * - Item
+     - tt
+     - ss
+   * - C-element, F to Q
+     - 111.8
+     - 178.3
+   * - C-element, R to Q
+     - 135.6
+     - 217.5
+   * - slew of the C-element output (CLK)
+     - 46.3
+     - 73.0
+   * - slew of a register output (D)
+     - 63.5
+     - 100.0
+   * - request chain
+     - 531.7
+     - 790.5
+   * - CLK to Q plus the next setup
+     - 321.3
+     - 479.2
+   * - request margin
+     - 210.4
+     - 311.4
+   * - acknowledge chain
+     - 195.9
+     - 310.1
+   * - hold
+     - 91.3
+     - 158.8
+   * - acknowledge margin
+     - 104.6
+     - 151.2
+   * - ``out_req`` after ``out_data`` settles
+     - 239.2
+     - 365.4
+   * - setup margin of ``in_data`` sent with ``in_req``
+     - 85.6
+     - 133.5
+
+The request margin is the request chain less the slowest CLK to Q of the stage's
+registers and the longest setup of the next stage, over both data edges. The C-element of
+the next stage adds its own delay on top. The acknowledge margin is the acknowledge chain
+less the longest hold of the stage's registers. The previous stage's C-element and CLK to
+Q add at least 344 ps at tt before the data moves. From tt to ss the request chain and
+CLK to Q plus setup both grow by 1.49 times at these loads, while the hold grows by 1.74
+times and the acknowledge chain by 1.58 times. Delay cells and registers need not keep
+this relation at other loads, so the extracted bench below checks the FIFO at both
+corners. The budget was printed by ``make fifo-budget`` on 2026-12-23, on the block routed
+by ``make all`` at 04:30 UTC that day.
+
+Throughput and latency
+~~~~~~~~~~~~~~~~~~~~~~
+
+FIFO_RESULTS
 
 Using the cells in OpenROAD-flow-scripts
 ----------------------------------------
@@ -184,7 +324,7 @@ flow:
    check_library_cells fr_*
 
 The platform's power ring needs a core of at least 100 um with 20 um of die around it, so
-the block's die is 142.56 um by 142.38 um although its cells take about 1160 um2.
+the block's die is 142.56 um by 142.38 um although its cells take about 2110 um2.
 
 Netlist comparison
 ------------------
@@ -263,11 +403,11 @@ well:
      - Expected
    * - the routed block as built
      - pass
-   * - ``tests/cases/antenna/small_gate_area.patch`` on a copy of ``lef/fr_c2_1.lef``,
-       which makes the gate area of pin A 1000 times smaller
-     - fail, with a violation on in_req at pipe_0/A
+   * - ``tests/cases/antenna/small_gate_area.patch`` on a copy of ``lef/fr_strsr_1.lef``,
+       which makes the gate area of pin F 1000 times smaller
+     - fail, with a violation on in_req at fifo_0/F
    * - a copy of the routed DEF with a Metal1 serpentine of 12 rows across the core added
-       to in_req at the via over pipe_0/A
+       to in_req at the via over fifo_0/F
      - fail, with a violation on in_req
    * - a copy of ``lef/fr_strs_1.lef`` without its antenna statements
      - fail, fr_strs_1/F and fr_strs_1/R have no antenna model
@@ -277,9 +417,9 @@ well:
        left out, a missing LEF
      - fail
 
-The check passed on ``make block`` of 2026-12-23 at 03:38 UTC, with the committed LEF, no
-net violation and no pin violation, so antenna repair stays off and no antenna diode enters
-the netlist. The check took 0.2 s of that run.
+The check passed on the flow run of ``make all`` of 2026-12-23 at 04:30 UTC, with the
+committed LEF, no net violation and no pin violation, so antenna repair stays off and no
+antenna diode enters the netlist. The check took 0.33 s of that run.
 
 Results
 -------

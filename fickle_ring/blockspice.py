@@ -34,12 +34,10 @@ def subcircuit_ports(paths):
 def write(netlist, masters, source_name="", generator="fickle_ring/blockspice.py"):
     """Text of a .subckt for the netlist, with VDD and VSS on every instance.
 
-    The ports keep the order of the module header, which is the order that Yosys reports.
+    The ports keep the order of the module header, which is the order that Yosys reports,
+    and a bus port gives one port a bit, in the order that Yosys gives them.
     """
     ports = list(netlist.ports)
-    bus_ports = [port for port in ports if "[" in port]
-    if bus_ports:
-        raise SchematicError(f"bus ports are not written yet: {', '.join(bus_ports)}")
 
     lines = [f"* {netlist.module}, written by {generator}" + (f" from {source_name}" if source_name else ""),
              "", f".subckt {netlist.module} {' '.join(ports + list(SUPPLIES))}"]
@@ -57,7 +55,9 @@ def write(netlist, masters, source_name="", generator="fickle_ring/blockspice.py
                 net = f"{instance}_{pin}_open"
             elif net.startswith("1'b"):
                 raise SchematicError(f"{instance}/{pin} is tied to a constant; use a tie cell")
-            nets.append(net.replace("[", "_").replace("]", ""))
+            # A bus port keeps its brackets, as the layout's pin labels do, so that LVS pairs
+            # the pins by name. Inner bus bits become plain names.
+            nets.append(net if net in netlist.ports else net.replace("[", "_").replace("]", ""))
         extra = {pin for (name, pin) in netlist.pins if name == instance} - set(masters[master])
         if extra:
             raise SchematicError(f"{instance} ({master}) has no pin {', '.join(sorted(extra))}")

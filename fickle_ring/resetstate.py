@@ -14,7 +14,9 @@ MIN_TOGGLES = 20
 DRIVE = {
     "ring_reset_b": (0, 1),
     "ref_reset_b": (0, 0),
+    "fifo_reset_b": (0, 1),
     "in_req": (0, 0),
+    "in_data": (0, 0),
     "out_ack": (0, 0),
 }
 
@@ -24,14 +26,14 @@ class ResetStateError(RuntimeError):
 
 
 def input_ports(netlist, module="fr_trng"):
-    """The input ports of the module in a structural netlist, read through Yosys."""
+    """The input ports of the module in a structural netlist, read through Yosys, a bus by its name."""
     try:
         design = read(netlist)
     except NetlistError as error:
         raise ResetStateError(str(error)) from None
     if design.module != module:
         raise ResetStateError(f"{netlist}: the module is {design.module}, not {module}")
-    return sorted(port for port, direction in design.ports.items() if direction == "input")
+    return sorted({port.split("[")[0] for port, direction in design.ports.items() if direction == "input"})
 
 
 def drive_faults(inputs, drive=DRIVE):

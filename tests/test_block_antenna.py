@@ -94,20 +94,20 @@ def test_smaller_gate_area_fails(tmp_path, routed_def):
     assert code != 0, output
     assert violations(output)["net"] > 0
     assert re.search(r"^Net: in_req$", output, re.M), output
-    assert "pipe_0/A (fr_c2_1)" in output
+    assert "fifo_0/F (fr_strsr_1)" in output
     assert "antenna check: FAIL" in output
 
 
 def test_long_wire_fails(tmp_path, routed_def):
     # Plant a deliberate test bug, a serpentine of Metal1 that starts on the Via1 over
-    # pipe_0/A, in a copy of the routed DEF. Its 12 rows of about 98 um hold about 190 um2,
+    # fifo_0/F, in a copy of the routed DEF. Its 12 rows of about 98 um hold about 190 um2,
     # which breaks the limit of 200 on in_req for any gate area below 0.9 um2.
     text = routed_def.read_text()
     units = int(re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M).group(1))
     statement = net_statement(text, "in_req")
     vias = re.findall(r"NEW Metal1 \( (\d+) (\d+) \) Via1_\w+", statement.group(0))
     if len(vias) != 1:
-        pytest.fail(f"in_req has {len(vias)} Via1 from Metal1, not exactly one on pipe_0/A")
+        pytest.fail(f"in_req has {len(vias)} Via1 from Metal1, not exactly one on fifo_0/F")
     x, y = (int(value) for value in vias[0])
     left, pitch = 21 * units, int(0.84 * units)
     points = [f"( {x} {y} )"]
@@ -198,14 +198,14 @@ def test_unrouted_def_fails(tmp_path, routed_def):
 def test_dropped_net_fails(tmp_path, routed_def):
     # leave one net out of a copy, with the count of nets kept right
     text = routed_def.read_text()
-    statement = net_statement(text, "ack_b[0]")
+    statement = net_statement(text, "fifo_ack[1]")
     count = int(re.search(r"^NETS (\d+) ;", text, re.M).group(1))
     text = text[:statement.start()] + text[statement.end():]
     design = tmp_path / "dropped_net.def"
     design.write_text(text.replace(f"\nNETS {count} ;", f"\nNETS {count - 1} ;"))
     code, output = run_check(tmp_path, design)
     assert code != 0, output
-    assert "FAIL: 1 input pins are on no net: pipe_0/B" in output
+    assert "FAIL: 1 input pins are on no net: fifo_0/R" in output
     assert "Found" not in output
 
 

@@ -43,11 +43,21 @@ def test_open_output_gets_a_net_of_its_own(tmp_path):
     ("unknown_master.v", "no subcircuit for sg13g2_buf_9"),
     ("unknown_pin.v", "tap_inv \\(sg13g2_inv_1\\) has no pin Z"),
     ("absent.v", "no such netlist"),
-    ("bus_port.v", "bus ports are not written yet: data"),
 ])
 def test_bad_netlist_fails(tmp_path, netlist, reason):
     with pytest.raises(SystemExit, match=reason):
         write(tmp_path, netlist)
+
+
+def test_bus_port_keeps_its_brackets(tmp_path):
+    text = write(tmp_path, "bus_port.v")
+    assert ".subckt bus_block data[0] data[1] tap VDD VSS" in text
+    assert instance_line(text, "tap_buf") == ["Xtap_buf", "tap", "data[0]", "VDD", "VSS", "sg13g2_buf_1"]
+
+
+def test_inner_bus_bit_loses_its_brackets(tmp_path):
+    text = write(tmp_path, "block.v")
+    assert "ring[" not in text
 
 
 def test_missing_spice_fails(tmp_path):

@@ -15,6 +15,7 @@ PATTERN = "1100" * 4
 def test_block_inputs_match_the_table():
     inputs = input_ports(ROOT / "block" / "fr_trng" / "fr_trng.v")
     print(f"inputs of fr_trng: {inputs}")
+    assert "in_data" in inputs
     assert inputs == sorted(DRIVE)
     assert drive_faults(inputs) == []
 
@@ -25,7 +26,7 @@ def test_undriven_input_is_reported(broken_block):
 
 
 def test_table_port_that_is_no_input_is_reported():
-    faults = drive_faults(["in_req", "ref_reset_b", "ring_reset_b"])
+    faults = drive_faults(["fifo_reset_b", "in_data", "in_req", "ref_reset_b", "ring_reset_b"])
     assert faults == ["the drive table names out_ack, which is no input of the block"]
 
 

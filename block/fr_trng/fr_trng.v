@@ -1,14 +1,18 @@
 // fr_trng random-bit block
 
-module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, in_req, in_ack, out_req, out_ack);
+module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, fifo_reset_b, in_req, in_ack, in_data,
+                out_req, out_ack, out_data);
   input ring_reset_b;
   output ring_tap;
   input ref_reset_b;
   output ref_tap;
+  input fifo_reset_b;
   input in_req;
   output in_ack;
+  input [3:0] in_data;
   output out_req;
   input out_ack;
+  output [3:0] out_data;
 
   // self-timed ring of 16 stages and 8 tokens
   // While ring_reset_b is low the even stages are set and reset in turn and each odd
@@ -130,23 +134,60 @@ module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, in_req, in_ack, ou
   sg13g2_inv_1 ref_tap_inv (.A(reference[0]), .Y(ref_tap_b));
   sg13g2_buf_1 ref_tap_buf (.A(ref_tap_b), .X(ref_tap));
 
-  // four-stage Muller pipeline control
-  // The handshake is two-phase. There is no data path and no reset yet.
-  wire [2:1] stage;
-  wire [3:0] ack_b;
-  sg13g2_inv_1 pipe_ack_inv_0 (.A(stage[1]), .Y(ack_b[0]));
-  sg13g2_inv_1 pipe_ack_inv_1 (.A(stage[2]), .Y(ack_b[1]));
-  sg13g2_inv_1 pipe_ack_inv_2 (.A(out_req), .Y(ack_b[2]));
-  sg13g2_inv_1 pipe_ack_inv_3 (.A(out_ack), .Y(ack_b[3]));
-  fr_c2_1 pipe_0 (.A(in_req), .B(ack_b[0]), .Q(in_ack));
-  fr_c2_1 pipe_1 (.A(in_ack), .B(ack_b[1]), .Q(stage[1]));
-  fr_c2_1 pipe_2 (.A(stage[1]), .B(ack_b[2]), .Q(stage[2]));
-  fr_c2_1 pipe_3 (.A(stage[2]), .B(ack_b[3]), .Q(out_req));
+  // four-stage Muller pipeline FIFO, four bits wide
+  // Stage i fires Q = C(F, not R) on the request from the left and the acknowledge from
+  // the right, and its register takes the word at either edge. The request to the right
+  // waits out CLK to Q and the next setup, and the acknowledge to the left waits out hold.
+  wire [3:0] fifo_stage;
+  wire [3:0] fifo_request_mid;
+  wire [2:0] fifo_request;
+  wire [3:1] fifo_ack;
+  wire [3:0] fifo_data_0, fifo_data_1, fifo_data_2;
+
+  fr_strsr_1 fifo_0 (.F(in_req), .R(fifo_ack[1]), .RESET_B(fifo_reset_b), .Q(fifo_stage[0]));
+  sg13g2_dlygate4sd3_1 fifo_0_request_0 (.A(fifo_stage[0]), .X(fifo_request_mid[0]));
+  sg13g2_dlygate4sd1_1 fifo_0_request_1 (.A(fifo_request_mid[0]), .X(fifo_request[0]));
+  sg13g2_dlygate4sd2_1 fifo_0_ack (.A(fifo_stage[0]), .X(in_ack));
+  fr_detff_1 fifo_0_bit_0 (.D(in_data[0]), .CLK(fifo_stage[0]), .Q(fifo_data_0[0]));
+  fr_detff_1 fifo_0_bit_1 (.D(in_data[1]), .CLK(fifo_stage[0]), .Q(fifo_data_0[1]));
+  fr_detff_1 fifo_0_bit_2 (.D(in_data[2]), .CLK(fifo_stage[0]), .Q(fifo_data_0[2]));
+  fr_detff_1 fifo_0_bit_3 (.D(in_data[3]), .CLK(fifo_stage[0]), .Q(fifo_data_0[3]));
+
+  fr_strsr_1 fifo_1 (.F(fifo_request[0]), .R(fifo_ack[2]), .RESET_B(fifo_reset_b), .Q(fifo_stage[1]));
+  sg13g2_dlygate4sd3_1 fifo_1_request_0 (.A(fifo_stage[1]), .X(fifo_request_mid[1]));
+  sg13g2_dlygate4sd1_1 fifo_1_request_1 (.A(fifo_request_mid[1]), .X(fifo_request[1]));
+  sg13g2_dlygate4sd2_1 fifo_1_ack (.A(fifo_stage[1]), .X(fifo_ack[1]));
+  fr_detff_1 fifo_1_bit_0 (.D(fifo_data_0[0]), .CLK(fifo_stage[1]), .Q(fifo_data_1[0]));
+  fr_detff_1 fifo_1_bit_1 (.D(fifo_data_0[1]), .CLK(fifo_stage[1]), .Q(fifo_data_1[1]));
+  fr_detff_1 fifo_1_bit_2 (.D(fifo_data_0[2]), .CLK(fifo_stage[1]), .Q(fifo_data_1[2]));
+  fr_detff_1 fifo_1_bit_3 (.D(fifo_data_0[3]), .CLK(fifo_stage[1]), .Q(fifo_data_1[3]));
+
+  fr_strsr_1 fifo_2 (.F(fifo_request[1]), .R(fifo_ack[3]), .RESET_B(fifo_reset_b), .Q(fifo_stage[2]));
+  sg13g2_dlygate4sd3_1 fifo_2_request_0 (.A(fifo_stage[2]), .X(fifo_request_mid[2]));
+  sg13g2_dlygate4sd1_1 fifo_2_request_1 (.A(fifo_request_mid[2]), .X(fifo_request[2]));
+  sg13g2_dlygate4sd2_1 fifo_2_ack (.A(fifo_stage[2]), .X(fifo_ack[2]));
+  fr_detff_1 fifo_2_bit_0 (.D(fifo_data_1[0]), .CLK(fifo_stage[2]), .Q(fifo_data_2[0]));
+  fr_detff_1 fifo_2_bit_1 (.D(fifo_data_1[1]), .CLK(fifo_stage[2]), .Q(fifo_data_2[1]));
+  fr_detff_1 fifo_2_bit_2 (.D(fifo_data_1[2]), .CLK(fifo_stage[2]), .Q(fifo_data_2[2]));
+  fr_detff_1 fifo_2_bit_3 (.D(fifo_data_1[3]), .CLK(fifo_stage[2]), .Q(fifo_data_2[3]));
+
+  fr_strsr_1 fifo_3 (.F(fifo_request[2]), .R(out_ack), .RESET_B(fifo_reset_b), .Q(fifo_stage[3]));
+  sg13g2_dlygate4sd3_1 fifo_3_request_0 (.A(fifo_stage[3]), .X(fifo_request_mid[3]));
+  sg13g2_dlygate4sd1_1 fifo_3_request_1 (.A(fifo_request_mid[3]), .X(out_req));
+  sg13g2_dlygate4sd2_1 fifo_3_ack (.A(fifo_stage[3]), .X(fifo_ack[3]));
+  fr_detff_1 fifo_3_bit_0 (.D(fifo_data_2[0]), .CLK(fifo_stage[3]), .Q(out_data[0]));
+  fr_detff_1 fifo_3_bit_1 (.D(fifo_data_2[1]), .CLK(fifo_stage[3]), .Q(out_data[1]));
+  fr_detff_1 fifo_3_bit_2 (.D(fifo_data_2[2]), .CLK(fifo_stage[3]), .Q(out_data[2]));
+  fr_detff_1 fifo_3_bit_3 (.D(fifo_data_2[3]), .CLK(fifo_stage[3]), .Q(out_data[3]));
 
   // spare cells
   // Each input has its own tie cell. The spares see both C-element inputs low and hold Q
   // low, and RESET_B is tied high, which leaves reset inactive. The flip-flop has D and CLK
   // low; with no clock edge its Q keeps the level it powered up with and drives nothing.
+  wire spare_c2_a, spare_c2_b;
+  sg13g2_tielo spare_tie_c2_a (.L_LO(spare_c2_a));
+  sg13g2_tielo spare_tie_c2_b (.L_LO(spare_c2_b));
+  fr_c2_1 spare_c2 (.A(spare_c2_a), .B(spare_c2_b), .Q());
   wire spare_c2r_a, spare_c2r_b, spare_c2r_reset_b;
   sg13g2_tielo spare_tie_c2r_a (.L_LO(spare_c2r_a));
   sg13g2_tielo spare_tie_c2r_b (.L_LO(spare_c2r_b));
