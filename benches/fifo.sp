@@ -12,12 +12,17 @@ vfifo_reset fifo_reset_b 0 pwl(0 0 1n 0 1.02n {vdd})
 vstart start 0 pwl(0 0 1.5n 0 1.52n 1)
 
 * count acknowledged words
-* The count settles on the nearest whole number whose parity is the level of in_ack, so each
-* in_ack edge adds exactly 1 within about 10 ps and no error builds up from edge to edge.
-bsent 0 sent i = 0.1 * (floor(v(sent) + 0.5) + abs(floor(v(sent) + 0.5) - 2 * floor(floor(v(sent) + 0.5) / 2)
-+ - (v(in_ack) > {vdd / 2} ? 1 : 0)) - v(sent))
-csent sent 0 1p
-.ic v(sent)=0
+* Two levels take turns. While in_ack is high count_high moves to count_low + 1, and while it
+* is low count_low moves to count_high + 1. Each one settles on a level that is not moving,
+* so every in_ack edge adds exactly 1 within about 50 ps and no error builds up. The 1 Tohm
+* resistors only fix the start, count_high at 0 and count_low at 1.
+bcount_high 0 count_high i = v(in_ack) > {vdd / 2} ? 0.05 * (v(count_low) + 1 - v(count_high)) : 0
+bcount_low 0 count_low i = v(in_ack) > {vdd / 2} ? 0 : 0.05 * (v(count_high) + 1 - v(count_low))
+ccount_high count_high 0 1p
+ccount_low count_low 0 1p
+rcount_high count_high 0 1e12
+rcount_low count_low 0 1e12
+bsent sent 0 v = max(v(count_high), v(count_low)) - 1
 
 * producer: next word on in_data, then its request
 * Word k goes out when the count passes k - 0.6 and its request follows at k - 0.4, both

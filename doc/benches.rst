@@ -27,6 +27,12 @@ prints every figure of one bench without judging the rest of the library.
        fr_trng (:doc:`ring`)
      - 500 MHz, 100 MHz and 1.0 at least
      - tt and ss (speedup at tt)
+   * - ``fifo.sp``
+     - ``fifo.errors``, words of a fixed sequence lost, repeated or changed by the FIFO of
+       the extracted fr_trng, and ``fifo.cycle_ps`` and ``fifo.latency_ps``, which no row
+       bounds
+     - 0 errors
+     - tt and ss
 
 Output balance
 --------------
@@ -49,6 +55,80 @@ from the deck itself, so a cell added to the deck is judged at once.
 A charge pulse on Q cannot show a cut feedback path, because the output inverter still
 drives Q. Only leakage of the inner node shows it, and only while Q is high, which is why
 the bench waits 20 us at each corner.
+
+FIFO words
+----------
+
+The fifo bench passes twelve words through the FIFO of the extracted fr_trng (:doc:`block`)
+while both rings stay in reset, so that only the FIFO moves. The words are 5, a, 0, f, 3,
+c, 6, 9, 1, e, 4 and b in hex, with bit 0 on ``in_data[0]``. No two neighbours are equal,
+and every bit rises and falls at least once. ``fifo_reset_b`` rises at 1 ns, and the
+producer sends its first word at 1.5 ns.
+
+The producer and the consumer are behavioural sources that answer at once. The producer
+counts ``in_ack`` edges on two levels that take turns, so that each edge adds exactly 1.
+Within about 50 ps of an ``in_ack`` edge it drives the next word on ``in_data`` and then
+toggles ``in_req``, and it stops after twelve requests. The consumer copies ``out_req`` to
+``out_ack``. The deck writes its waveforms to ``fifo.txt`` in its run folder, and
+``benches/fifo_words.py`` judges them:
+
+* Each word sent is read halfway between two ``in_req`` edges. If the producer did not
+  send the start of the fixed sequence, or ``in_req`` turned back short of a rail, the
+  bench stops with an error, because the fault is the bench's own.
+* Each word received is read from ``out_data`` at the 50 percent crossing of every full
+  swing of ``out_req``, which is where the consumer acknowledges. A bit that is not within
+  10 percent of a rail makes the word changed.
+* The words received are aligned with the fixed sequence at the fewest lost, repeated and
+  changed words, and ``errors`` is their sum. An ``out_req`` edge that turns back short of
+  a rail adds one error.
+* When all twelve words arrived, ``cycle_ps`` is the mean time between ``out_req`` edges 4
+  and 12, and ``latency_ps`` the time from the first ``in_req`` edge to the first
+  ``out_req`` edge, into the empty FIFO.
+
+A missing waveform file, a line that is cut off or holds something that is not a number,
+and a missing column stop the bench, so a lost run never reads as zero errors.
+
+.. list-table:: Test cases of ``fifo_words.py`` (``tests/test_fifo_words.py``)
+   :header-rows: 1
+
+   * - Case
+     - Expected
+   * - the twelve words in order
+     - 0 errors, cycle and latency of the drawn waveform
+   * - a word lost at the start, the middle or the end
+     - 1 error, no cycle
+   * - a word repeated at the start, the middle or the end
+     - 1 error
+   * - bit 0 or bit 3 of a word flipped, or a bit at half the supply
+     - 1 error
+   * - a word lost and another repeated, in either order
+     - 2 errors
+   * - a runt on ``out_req``
+     - 1 error
+   * - seven words sent and received
+     - 5 errors
+   * - the producer skips a word
+     - stop
+   * - a missing, empty, cut or garbled file, or one without ``out_req``, and no supply
+       given
+     - stop
+
+Second check of the cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make check`` compares ``fifo.cycle_ps`` at tt with a hand sum from the Liberty files,
+through ``python -m fickle_ring.fifobudget --post-log``, and fails when the two differ by
+more than 30 percent. In steady state a word passes two neighbouring stages i and i + 1
+through the request chain of i and the F to Q arc of i + 1, and the next word can enter
+stage i after the acknowledge chain of i + 1 and the R to Q arc of i. The hand sum is the
+slowest such loop, averaged over a rising and a falling word. The registers are not in the
+loop, and enter it only as the load of the C-element output. The delays come from the tt
+Liberty files at the routed loads, as in the delay budget of :doc:`block`. The producer and
+the consumer close shorter loops of their own, which the hand sum takes in as well.
+
+A factor of 2 either way fails the check, and so do a cycle 31 percent off, a post log
+that does not print ``cycle_ps`` exactly once as a positive number, a missing post log
+or SPEF, and a FIFO net without parasitics (``tests/test_fifobudget.py``).
 
 Results
 -------
