@@ -1,9 +1,9 @@
 * fr_trng FIFO passing twelve words
-* Both rings stay in reset, so only the FIFO moves. The producer and the consumer are
-* behavioural and answer each handshake edge at once.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+
+* rings held in reset, so that only the FIFO moves
 vring_reset ring_reset_b 0 0
 vref_reset ref_reset_b 0 0
 
@@ -14,17 +14,16 @@ vstart start 0 pwl(0 0 1.5n 0 1.52n 1)
 * count acknowledged words
 * Two levels take turns. While in_ack is high count_high moves to count_low + 1, and while it
 * is low count_low moves to count_high + 1. Each one settles on a level that is not moving,
-* so every in_ack edge adds exactly 1 within about 50 ps and no error builds up. The 1 Tohm
-* resistors only fix the start, count_high at 0 and count_low at 1.
-bcount_high 0 count_high i = v(in_ack) > {vdd / 2} ? 0.05 * (v(count_low) + 1 - v(count_high)) : 0
+* so every in_ack edge adds exactly 1 within about 50 ps and no error builds up. Until the
+* producer starts, count_high is held at 0, so that the operating point has no floating node.
+bcount_high 0 count_high i = v(start) < 0.5 ? -0.05 * v(count_high)
++ : (v(in_ack) > {vdd / 2} ? 0.05 * (v(count_low) + 1 - v(count_high)) : 0)
 bcount_low 0 count_low i = v(in_ack) > {vdd / 2} ? 0 : 0.05 * (v(count_high) + 1 - v(count_low))
 ccount_high count_high 0 1p
 ccount_low count_low 0 1p
-rcount_high count_high 0 1e12
-rcount_low count_low 0 1e12
 bsent sent 0 v = max(v(count_high), v(count_low)) - 1
 
-* producer: next word on in_data, then its request
+* producer: next word on in_data, then its request, at once
 * Word k goes out when the count passes k - 0.6 and its request follows at k - 0.4, both
 * inside the in_ack edge. The request level is the parity of the requests made, twelve at most.
 bin_data_0 in_data_0 0 v = {vdd} * pwl(v(sent),

@@ -62,7 +62,10 @@ def wire_capacitance(path):
 
 
 def ring_stages(netlist):
-    """Ring stages in ring order, from stage to the stage that its Q drives on F."""
+    """Ring stages in ring order, from stage to the stage that its Q drives on F.
+
+    A stage that takes neither F nor R from another stage's Q is no ring stage, as in the FIFO.
+    """
     stages = {}
     for instance, cell in netlist.instances.items():
         if cell in STAGES:
@@ -70,6 +73,8 @@ def ring_stages(netlist):
             if None in pins:
                 raise EstimateError(f"{instance} ({cell}) has an open F, R or Q")
             stages[instance] = Stage(instance, cell, *pins)
+    outputs = {stage.output for stage in stages.values()}
+    stages = {name: stage for name, stage in stages.items() if stage.forward in outputs or stage.reverse in outputs}
     if not stages:
         raise EstimateError(f"{netlist.path}: no ring stage ({', '.join(STAGES)})")
 

@@ -48,6 +48,11 @@ def test_stages_follow_the_ring():
     assert [stage.instance for stage in order] == ["ring_0", "ring_1", "ring_2", "ring_3"]
 
 
+def test_fifo_stages_are_left_out():
+    order = ring_stages(netcompare.read(ROOT / "block" / "fr_trng" / "fr_trng.v"))
+    assert [stage.instance for stage in order] == [f"ring_{index}" for index in range(16)]
+
+
 @pytest.mark.parametrize("case, reason", [
     ("open_ring.v", "Q drives no ring stage's F"),
     ("wrong_reverse.v", "ring_3: R is on ring\\[1\\]"),

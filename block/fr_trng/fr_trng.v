@@ -135,15 +135,15 @@ module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, fifo_reset_b, in_r
   sg13g2_buf_1 ref_tap_buf (.A(ref_tap_b), .X(ref_tap));
 
   // four-stage Muller pipeline FIFO, four bits wide
-  // Stage i fires Q = C(F, not R) on the request from the left and the acknowledge from
-  // the right, and its register takes the word at either edge. The request to the right
-  // waits out CLK to Q and the next setup, and the acknowledge to the left waits out hold.
+  // Each stage's registers take the word at either edge of its C-element. The request chain
+  // waits out CLK to Q and the next stage's setup, and the acknowledge delay waits out hold.
   wire [3:0] fifo_stage;
   wire [3:0] fifo_request_mid;
   wire [2:0] fifo_request;
   wire [3:1] fifo_ack;
   wire [3:0] fifo_data_0, fifo_data_1, fifo_data_2;
 
+  // take the producer's word
   fr_strsr_1 fifo_0 (.F(in_req), .R(fifo_ack[1]), .RESET_B(fifo_reset_b), .Q(fifo_stage[0]));
   sg13g2_dlygate4sd3_1 fifo_0_request_0 (.A(fifo_stage[0]), .X(fifo_request_mid[0]));
   sg13g2_dlygate4sd1_1 fifo_0_request_1 (.A(fifo_request_mid[0]), .X(fifo_request[0]));
@@ -153,6 +153,7 @@ module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, fifo_reset_b, in_r
   fr_detff_1 fifo_0_bit_2 (.D(in_data[2]), .CLK(fifo_stage[0]), .Q(fifo_data_0[2]));
   fr_detff_1 fifo_0_bit_3 (.D(in_data[3]), .CLK(fifo_stage[0]), .Q(fifo_data_0[3]));
 
+  // pass the word on
   fr_strsr_1 fifo_1 (.F(fifo_request[0]), .R(fifo_ack[2]), .RESET_B(fifo_reset_b), .Q(fifo_stage[1]));
   sg13g2_dlygate4sd3_1 fifo_1_request_0 (.A(fifo_stage[1]), .X(fifo_request_mid[1]));
   sg13g2_dlygate4sd1_1 fifo_1_request_1 (.A(fifo_request_mid[1]), .X(fifo_request[1]));
@@ -162,6 +163,7 @@ module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, fifo_reset_b, in_r
   fr_detff_1 fifo_1_bit_2 (.D(fifo_data_0[2]), .CLK(fifo_stage[1]), .Q(fifo_data_1[2]));
   fr_detff_1 fifo_1_bit_3 (.D(fifo_data_0[3]), .CLK(fifo_stage[1]), .Q(fifo_data_1[3]));
 
+  // pass the word on
   fr_strsr_1 fifo_2 (.F(fifo_request[1]), .R(fifo_ack[3]), .RESET_B(fifo_reset_b), .Q(fifo_stage[2]));
   sg13g2_dlygate4sd3_1 fifo_2_request_0 (.A(fifo_stage[2]), .X(fifo_request_mid[2]));
   sg13g2_dlygate4sd1_1 fifo_2_request_1 (.A(fifo_request_mid[2]), .X(fifo_request[2]));
@@ -171,6 +173,7 @@ module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, fifo_reset_b, in_r
   fr_detff_1 fifo_2_bit_2 (.D(fifo_data_1[2]), .CLK(fifo_stage[2]), .Q(fifo_data_2[2]));
   fr_detff_1 fifo_2_bit_3 (.D(fifo_data_1[3]), .CLK(fifo_stage[2]), .Q(fifo_data_2[3]));
 
+  // hand the word to the consumer
   fr_strsr_1 fifo_3 (.F(fifo_request[2]), .R(out_ack), .RESET_B(fifo_reset_b), .Q(fifo_stage[3]));
   sg13g2_dlygate4sd3_1 fifo_3_request_0 (.A(fifo_stage[3]), .X(fifo_request_mid[3]));
   sg13g2_dlygate4sd1_1 fifo_3_request_1 (.A(fifo_request_mid[3]), .X(out_req));
