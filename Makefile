@@ -31,7 +31,7 @@ SDF := $(CORNERS:%=build/sdf/fr_trng_%.sdf)
 STAGE = /usr/bin/time -f "== stage $(1): %e s wall, %U s user + %S s system CPU"
 SUBMAKE = $(MAKE) --no-print-directory
 
-.PHONY: all cells lef extract constraints liberty verilog cdl reports block sdf views template test unit reset-state signoff check bench-times clean
+.PHONY: all cells lef extract constraints liberty verilog cdl reports block sdf views template test unit reset-state signoff check bench-times fifo-budget fifo-test clean
 
 all: cells lef extract liberty verilog cdl reports block sdf
 
@@ -119,6 +119,10 @@ test: all
 unit: $(VENV)/.installed
 	$(PYTHON) -m pytest
 
+# the FIFO testbench on the routed block with its SDF at tt and ss, as the early_request fault runs it
+fifo-test: $(VENV)/.installed
+	$(PYTHON) -m pytest -s tests/test_fifo_block.py
+
 # the reset-state test of the block netlist alone, as the lost_token fault runs it
 reset-state: $(VENV)/.installed
 	$(PYTHON) -m pytest -s tests/test_reset_state.py::test_block_netlist
@@ -136,19 +140,22 @@ check:
 	@$(call STAGE,signoff run) signoff run $(CONFIG)
 	@$(SUBMAKE) bench-times
 	@$(call STAGE,ring estimate) $(PYTHON) -m fickle_ring.ringestimate --values build/signoff/fickle_ring/spec/values.csv
+	@$(call STAGE,fifo estimate) $(PYTHON) -m fickle_ring.fifobudget --post-log build/signoff/fickle_ring/spec/fifo/tt/post.log
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# ngspice's own time of each ring and sampler bench run, which dominate the signoff run
+# ngspice's own time of each run of the ring, sampler and fifo benches, which dominate the signoff run
 bench-times:
-	@for bench in ring sampler; do \
-	  for corner in $(CORNERS); do \
-	    log=build/signoff/fickle_ring/spec/$$bench/$$corner/run.log; \
-	    time=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$log 2>/dev/null); \
-	    test -n "$$time" || { echo "no ngspice time in $$log" >&2; exit 1; }; \
-	    echo "== $$bench bench at $$corner: $$time s of ngspice analysis"; \
-	  done; \
-	done
+	@for bench in ring sampler fifo; do for corner in $(CORNERS); do \
+	  log=build/signoff/fickle_ring/spec/$$bench/$$corner/run.log; \
+	  time=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$log 2>/dev/null); \
+	  test -n "$$time" || { echo "no ngspice time in $$log" >&2; exit 1; }; \
+	  echo "== $$bench bench at $$corner: $$time s of ngspice analysis"; \
+	done; done
+
+# the FIFO's delay budget at the routed loads, from the Liberty files
+fifo-budget: $(VENV)/.installed
+	$(PYTHON) -m fickle_ring.fifobudget
 
 clean:
 	rm -rf build

@@ -111,7 +111,7 @@ def test_broken_netlist_fails(tmp_path, monkeypatch, capfd, broken_block, case, 
 
 
 def test_undriven_input_fails(tmp_path, monkeypatch, broken_block):
-    with pytest.raises(ResetStateError, match="input fifo_reset_b is not in the drive table"):
+    with pytest.raises(ResetStateError, match="input spare_enable is not in the drive table"):
         run_bench(broken_block("undriven_input"), tmp_path, monkeypatch)
 
 

@@ -16,17 +16,18 @@ PATTERN = "1100" * 4
 def test_block_inputs_match_the_table():
     inputs = input_ports(ROOT / "block" / "fr_trng" / "fr_trng.v")
     print(f"inputs of fr_trng: {inputs}")
+    assert "in_data" in inputs
     assert inputs == sorted(DRIVE)
     assert drive_faults(inputs) == []
 
 
 def test_undriven_input_is_reported(broken_block):
     inputs = input_ports(broken_block("undriven_input"))
-    assert drive_faults(inputs) == ["input fifo_reset_b is not in the drive table and would float"]
+    assert drive_faults(inputs) == ["input spare_enable is not in the drive table and would float"]
 
 
 def test_table_port_that_is_no_input_is_reported():
-    faults = drive_faults(["in_req", "ref_reset_b", "ring_reset_b", "sample_clk"])
+    faults = drive_faults(["fifo_reset_b", "in_data", "in_req", "ref_reset_b", "ring_reset_b", "sample_clk"])
     assert faults == ["the drive table names out_ack, which is no input of the block"]
 
 
