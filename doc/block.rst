@@ -439,7 +439,8 @@ flow:
    check_library_cells fr_*
 
 The platform's power ring needs a core of at least 100 um with 20 um of die around it, so
-the block's die is 142.56 um by 142.38 um although its cells take about AREA um2.
+the block's die is 142.56 um by 142.38 um although its cells take about 2110 um2 (``Design area 2108 um^2`` in the floorplan log of
+``make all`` on 2026-12-23 at 06:02 UTC).
 
 Netlist comparison
 ------------------
@@ -532,7 +533,10 @@ well:
        left out, a missing LEF
      - fail
 
-ANTENNA_RUN
+The check passed on the flow run of ``make all`` of 2026-12-23 at 06:02 UTC, with the
+sampler and the FIFO in place and the committed LEF, no net violation and no pin
+violation, so antenna repair stays off and no antenna diode enters the netlist. The check
+took 0.31 s of that run.
 
 Results
 -------

@@ -22,6 +22,6 @@ def test_routed_fifo_moves_every_word(tmp_path, corner):
         if not path.is_file():
             pytest.fail(f"{path} is missing; run 'make block sdf' first")
     found = simulate(BLOCK_NETLIST, "fr_trng", "fifo_bench", tmp_path, sdf=sdf, corner=corner,
-                     extra_env={"FIFO_HOLD_LOW": HELD_LOW, "FIFO_RESET_NS": RESET_NS},
+                     extra_env={"FIFO_HOLD_LOW": HELD_LOW, "FIFO_RESET_NS": str(RESET_NS)},
                      seconds=TIME_LIMIT_S)
     assert found == {"fifo_words": ("pass", "")}, found
