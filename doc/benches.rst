@@ -148,6 +148,34 @@ The figures come from ``signoff run signoff/fickle_ring.toml`` on 2026-12-22.
      - 0.534
      - 0.341
 
+The fifo bench figures come from the signoff run of ``make check`` on 2026-12-23, with the
+block routed at 05:44 UTC that day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - ``fifo.errors``
+     - 0
+     - 0
+   * - ``fifo.cycle_ps``
+     - 1025.15
+     - 1643.11
+   * - ``fifo.latency_ps``
+     - 2532.8
+     - 4050.32
+   * - ngspice analysis time of the run
+     - 62.2 s
+     - 67.4 s
+
+The bench caps its time step at 25 ps. Runs of the tt deck on the same block on 2026-12-23
+with the cap at 5 ps and at 25 ps gave a cycle of 1013.99 ps in 161.0 s and 1025.25 ps in
+71.8 s of ngspice analysis, so the cap costs 1.1 percent of the cycle and saves more than
+half the time. A cap of 50 ps, tried on an earlier form of the producer, lengthened the
+cycle by 4.7 percent.
+
 The cut-feedback fault (``tests/faults/cut_feedback.patch``) removes the feedback pair of
 fr_c2_1 from its schematic and its layout description alike, so the copy still passes
 LVS. In that copy the hold bench gives 0.51 mV at tt and 1080 mV at ss, where Q collapses

@@ -127,14 +127,14 @@ while the request and its acknowledge differ.
      - toggles ``in_req``, no earlier than ``in_data`` changes
    * - 3
      - FIFO
-     - takes the word in stage 0 and toggles ``in_ack``; from this edge on ``in_data`` may
+     - takes the word in stage 0 and toggles ``in_ack``, after which ``in_data`` may
        change
    * - 4
      - FIFO
      - moves the word to stage 3 and toggles ``out_req`` after ``out_data`` has settled
    * - 5
      - consumer
-     - reads ``out_data`` at or after the ``out_req`` edge and then toggles ``out_ack``;
+     - reads ``out_data`` at or after the ``out_req`` edge, then toggles ``out_ack``, and
        ``out_data`` holds until that edge
 
 Steps 1 to 3 of the next word can overlap steps 4 and 5 of this one. The producer may
@@ -234,12 +234,50 @@ CLK to Q plus setup both grow by 1.49 times at these loads, while the hold grows
 times and the acknowledge chain by 1.58 times. Delay cells and registers need not keep
 this relation at other loads, so the extracted bench below checks the FIFO at both
 corners. The budget was printed by ``make fifo-budget`` on 2026-12-23, on the block routed
-by ``make all`` at 04:30 UTC that day.
+by ``make check`` at 05:44 UTC that day.
 
 Throughput and latency
 ~~~~~~~~~~~~~~~~~~~~~~
 
-FIFO_RESULTS
+The fifo bench (:doc:`benches`) passes twelve words through the extracted block with a
+producer and a consumer that answer at once, so the cycle below is the FIFO's own limit. A
+slower producer or consumer sets a longer one. The figures come from the signoff run of
+``make check`` on 2026-12-23, with the block routed at 05:44 UTC, and the hand sums from
+``make fifo-budget`` on the same block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - words lost, repeated or changed (``fifo.errors``)
+     - 0
+     - 0
+   * - time a word in steady state (``fifo.cycle_ps``)
+     - 1025.2 ps
+     - 1643.1 ps
+   * - hand sum of the slowest handshake loop
+     - 962.4 ps
+     - 1536.4 ps
+   * - first ``in_req`` edge to first ``out_req`` edge, empty FIFO (``fifo.latency_ps``)
+     - 2532.8 ps
+     - 4050.3 ps
+
+The cycle is 1.07 times the hand sum at both corners. A word's latency is four C-element
+firings and four request chains, because every stage passes an empty FIFO's first word on
+as soon as it arrives.
+
+Testbench
+~~~~~~~~~
+
+The randomised Icarus testbench of the FIFO is not built yet. It will send words through
+the routed netlist with the block's own delays at tt and at ss, under request and
+acknowledge timing drawn from fixed seeds, reset after an odd number of words and at the
+minimum reset width, and fail on any ``in_ack`` or ``out_req`` edge that no handshake
+explains. It relies on the fr_detff_1 model, which checks setup and hold in procedural code
+and drives Q unknown on a violation, because Icarus Verilog parses ``$setup`` and
+``$hold`` but never runs them.
 
 Using the cells in OpenROAD-flow-scripts
 ----------------------------------------
@@ -424,9 +462,9 @@ antenna diode enters the netlist. The check took 0.33 s of that run.
 Results
 -------
 
-These figures come from the run of ``.ci/run`` on a clean clone on 2026-12-23 at 00:29 UTC,
-after the re-sizing of the ring stages, on an 8-core machine with NUM_CORES = 4: the flow's report, the routed item of
-``signoff run`` and the stage times that ``make check`` prints.
+These figures come from ``make check WORKERS=2`` on 2026-12-23, whose flow run started at
+05:44 UTC with NUM_CORES = 4: the flow's report, the routed item of ``signoff run`` and the
+stage times that ``make check`` prints.
 
 .. list-table::
    :header-rows: 1
@@ -434,17 +472,17 @@ after the re-sizing of the ring stages, on an 8-core machine with NUM_CORES = 4:
    * - Figure
      - Value
    * - instances of the netlist
-     - 97: 21 ``fr_`` cells, and 76 kit cells (31 inverters, 2 buffers, 16 OR2, 16 A22OI,
-       4 NAND2, 4 NOR2, 3 tie cells)
+     - 127: 39 ``fr_`` cells, and 88 kit cells (27 inverters, 2 buffers, 12 delay cells,
+       16 OR2, 16 A22OI, 4 NAND2, 4 NOR2, 7 tie cells)
    * - cell area
-     - 1161 um2, of which 578.8 um2 is ``fr_`` cells
+     - 2110 um2, of which 1339.0 um2 is ``fr_`` cells
    * - fill cells added
-     - 695
+     - 650
    * - die
-     - 142.56 um by 142.38 um, core utilisation 12 percent
+     - 142.56 um by 142.38 um, core utilisation 21 percent
    * - netlist comparison
      - passes after synthesis, floorplan, placement, CTS, routing and finish
    * - kit DRC and LVS of the merged GDS
-     - no violation, 640 devices match (routed item)
+     - no violation, 1214 devices match (routed item)
    * - flow time
-     - 61 s wall, 143 s CPU, netlist comparisons included
+     - 56 s wall, 134 s CPU, netlist comparisons included

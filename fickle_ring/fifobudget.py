@@ -196,16 +196,20 @@ class Library:
         if len(tables) != 1:
             raise BudgetError(f"{where}: {'no' if not tables else len(tables)} tables")
         table = tables[0]
-        templates = [group for kind in ("lu_table_template",)
-                     for group in self.library.get_groups(kind, table.args[0] if table.args else None)]
+        templates = self.library.get_groups("lu_table_template", table.args[0] if table.args else None)
         if len(templates) != 1:
             raise BudgetError(f"{where}: no table template")
-        found = tuple(unquote(templates[0].get(f"variable_{n}", "")) for n in (1, 2))
+        template = templates[0]
+        found = tuple(unquote(template.get(f"variable_{n}", "")) for n in (1, 2))
         if found != variables:
             raise BudgetError(f"{where}: template variables {found}, not {variables}")
+
+        def index(key):
+            source = table if table.get(key) is not None else template
+            return [float(value) for value in source.get_array(key).flatten()]
+
         try:
-            index_1, index_2 = ([float(value) for value in (table if table.get(key) is not None else templates[0])
-                                 .get_array(key).flatten()] for key in ("index_1", "index_2"))
+            index_1, index_2 = index("index_1"), index("index_2")
             values = table.get_array("values").tolist()
         except (ValueError, TypeError, AttributeError) as error:
             raise BudgetError(f"{where}: cannot read the table ({error})") from None

@@ -208,3 +208,15 @@ def test_main_with_missing_post_log_fails(tmp_path, pdk_root):
     with pytest.raises(SystemExit, match="no such file"):
         main(["--netlist", str(CASES / "fifo2.v"), "--spef", str(CASES / "fifo2.spef"),
               "--post-log", str(tmp_path / "post.log")])
+
+
+def test_main_with_missing_liberty_fails(tmp_path, pdk_root):
+    with pytest.raises(SystemExit, match="not found"):
+        main(["--netlist", str(CASES / "fifo2.v"), "--spef", str(CASES / "fifo2.spef"),
+              "--liberty", f"tt={tmp_path / 'absent.lib'}", "--measured", "1000"])
+
+
+def test_main_with_garbled_spef_fails(pdk_root):
+    with pytest.raises(SystemExit, match="'two' is not a number"):
+        main(["--netlist", str(CASES / "fifo2.v"), "--spef", str(ROOT / "tests/cases/ringestimate/garbled.spef"),
+              "--measured", "1000"])
