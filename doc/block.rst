@@ -242,14 +242,14 @@ while the request and its acknowledge differ.
      - toggles ``in_req``, no earlier than ``in_data`` changes
    * - 3
      - FIFO
-     - takes the word in stage 0 and toggles ``in_ack``; from this edge on ``in_data`` may
+     - takes the word in stage 0 and toggles ``in_ack``, after which ``in_data`` may
        change
    * - 4
      - FIFO
      - moves the word to stage 3 and toggles ``out_req`` after ``out_data`` has settled
    * - 5
      - consumer
-     - reads ``out_data`` at or after the ``out_req`` edge and then toggles ``out_ack``;
+     - reads ``out_data`` at or after the ``out_req`` edge, then toggles ``out_ack``, and
        ``out_data`` holds until that edge
 
 Steps 1 to 3 of the next word can overlap steps 4 and 5 of this one. The producer may
@@ -349,12 +349,50 @@ CLK to Q plus setup both grow by 1.49 times at these loads, while the hold grows
 times and the acknowledge chain by 1.58 times. Delay cells and registers need not keep
 this relation at other loads, so the extracted bench below checks the FIFO at both
 corners. The budget was printed by ``make fifo-budget`` on 2026-12-23, on the block routed
-by ``make all`` at 04:30 UTC that day.
+by ``make check`` at 05:44 UTC that day.
 
 Throughput and latency
 ~~~~~~~~~~~~~~~~~~~~~~
 
-FIFO_RESULTS
+The fifo bench (:doc:`benches`) passes twelve words through the extracted block with a
+producer and a consumer that answer at once, so the cycle below is the FIFO's own limit. A
+slower producer or consumer sets a longer one. The figures come from the signoff run of
+``make check`` on 2026-12-23, with the block routed at 05:44 UTC, and the hand sums from
+``make fifo-budget`` on the same block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - words lost, repeated or changed (``fifo.errors``)
+     - 0
+     - 0
+   * - time a word in steady state (``fifo.cycle_ps``)
+     - 1025.2 ps
+     - 1643.1 ps
+   * - hand sum of the slowest handshake loop
+     - 962.4 ps
+     - 1536.4 ps
+   * - first ``in_req`` edge to first ``out_req`` edge, empty FIFO (``fifo.latency_ps``)
+     - 2532.8 ps
+     - 4050.3 ps
+
+The cycle is 1.07 times the hand sum at both corners. A word's latency is four C-element
+firings and four request chains, because every stage passes an empty FIFO's first word on
+as soon as it arrives.
+
+Testbench
+~~~~~~~~~
+
+The randomised Icarus testbench of the FIFO is not built yet. It will send words through
+the routed netlist with the block's own delays at tt and at ss, under request and
+acknowledge timing drawn from fixed seeds, reset after an odd number of words and at the
+minimum reset width, and fail on any ``in_ack`` or ``out_req`` edge that no handshake
+explains. It relies on the fr_detff_1 model, which checks setup and hold in procedural code
+and drives Q unknown on a violation, because Icarus Verilog parses ``$setup`` and
+``$hold`` but never runs them.
 
 Using the cells in OpenROAD-flow-scripts
 ----------------------------------------
@@ -541,10 +579,9 @@ took 0.31 s of that run.
 Results
 -------
 
-These figures come from ``make block NUM_CORES=2`` of 2026-12-23 at 04:12 UTC, with the
-sampler in place, and the routed item of ``signoff run signoff/fickle_ring.toml -j 2`` on
-the same block. Its detailed-routing log matched, iteration by iteration, a run of the same
-netlist with the configuration's NUM_CORES = 4.
+These figures come from the flow run of ``make all`` on 2026-12-23 at 06:02 UTC, with
+NUM_CORES = 4 and the sampler and the FIFO in place, and from the routed item of ``signoff
+run`` on the same block.
 
 .. list-table::
    :header-rows: 1
@@ -552,22 +589,22 @@ netlist with the configuration's NUM_CORES = 4.
    * - Figure
      - Value
    * - instances of the netlist
-     - 100: 22 ``fr_`` cells, and 78 kit cells (32 inverters, 3 buffers, 16 OR2, 16 A22OI,
-       4 NAND2, 4 NOR2, 3 tie cells)
+     - 127: 39 ``fr_`` cells, and 88 kit cells (28 inverters, 3 buffers, 12 delay cells,
+       16 OR2, 16 A22OI, 4 NAND2, 4 NOR2, 5 tie cells)
    * - cell area
-     - 1214 um2, of which 618.7 um2 is ``fr_`` cells
+     - 2108 um2, of which 1339.1 um2 is ``fr_`` cells
    * - fill cells added
-     - 682
+     - 653
    * - die
-     - 142.56 um by 142.38 um, core utilisation 12 percent
+     - 142.56 um by 142.38 um, core utilisation 21 percent
    * - netlist comparison
      - passes after synthesis, floorplan, placement, CTS, routing and finish
    * - detailed routing
      - 0 violations
    * - kit DRC and LVS of the merged GDS
-     - no violation, 672 devices match (routed item)
+     - no violation (routed item, devices as the signoff run reports them)
    * - flow time
-     - 105 s wall, 170 s CPU, netlist comparisons included
+     - 75 s wall, 164 s CPU, netlist comparisons included
 
 Simulating the routed block with SDF
 ------------------------------------
