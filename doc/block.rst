@@ -386,13 +386,46 @@ as soon as it arrives.
 Testbench
 ~~~~~~~~~
 
-The randomised Icarus testbench of the FIFO is not built yet. It will send words through
-the routed netlist with the block's own delays at tt and at ss, under request and
-acknowledge timing drawn from fixed seeds, reset after an odd number of words and at the
-minimum reset width, and fail on any ``in_ack`` or ``out_req`` edge that no handshake
-explains. It relies on the fr_detff_1 model, which checks setup and hold in procedural code
-and drives Q unknown on a violation, because Icarus Verilog parses ``$setup`` and
-``$hold`` but never runs them.
+``tests/fifo_bench.py`` is a cocotb testbench that runs on Icarus Verilog against the routed
+netlist (``6_final.v``) with the block's own SDF of each corner (see the SDF section
+below), compiled with ``-gspecify -ginterconnect``. Both rings stay in reset and
+``sample_clk`` stays low. A producer and a consumer wait a random 0 to 3 ns before every
+step, drawn from a fixed seed. The producer sets ``in_data``, waits 0.2 ns and toggles
+``in_req``, then waits for ``in_ack``. The consumer waits for ``out_req``, reads
+``out_data`` and toggles ``out_ack``. After 11 of the 40 words, with every handshake wire
+high, the testbench resets the FIFO for the minimum width of 2.8 ns and lowers ``in_req``
+and ``out_ack`` 0.5 ns after ``fifo_reset_b`` has fallen, as the reset rule asks. The test
+fails when a word is lost, repeated, changed or unknown, when ``in_ack`` moves with no
+request outstanding or ``out_req`` moves before the last word was acknowledged, when
+either rises during reset or is not low at its end, or when a handshake waits more than
+200 ns. ``make fifo-test`` runs it at tt and ss.
+
+The fr_detff_1 model checks setup and hold in procedural code and drives Q unknown on a
+violation, because Icarus Verilog parses ``$setup`` and ``$hold`` but never runs them. The
+``early_request`` fault of the sign-off configuration feeds stage 2 its request straight
+from stage 1's C-element, re-routes the block and writes its SDF again. Stage 2's registers
+then clock before the new word arrives, and the testbench fails at both corners with
+``word 0 is unknown (expected 0100)``.
+
+.. list-table:: Testbench results
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - routed block, tt and ss SDF
+     - 40 words sent, 40 received, no fault (``make fifo-test`` on 2026-12-23)
+   * - ``early_request``, re-routed, tt and ss
+     - fail, word 0 unknown, then every word one place late
+   * - behavioural FIFO (``tests/cases/fifo/model.v``), seeds 1 to 3
+     - pass
+   * - the same FIFO firing stage 3 without the consumer's acknowledge
+     - fail, ``out_req`` moves before the last word was acknowledged
+   * - the same FIFO ignoring ``fifo_reset_b``
+     - fail, ``out_req`` is not low at the end of reset
+   * - the same FIFO passing a request past stage 0
+     - fail, words changed
+   * - a reset after an even number of words
+     - refused
 
 Using the cells in OpenROAD-flow-scripts
 ----------------------------------------

@@ -88,7 +88,9 @@ Findings
        data still changes long after its clock edge.
      - serious
      - The early-request fault removes a request delay instead.
-     - planned with the FIFO; see S1 for how the register's setup is checked
+     - the early_request fault of ``signoff run``: stage 2 takes its request past the
+       delay, and the routed FIFO testbench fails at tt and ss with word 0 unknown through
+       the model's setup check (:doc:`block`)
    * - R9
      - A ring set stage reset instead leaves its neighbours at their power-up values, so the
        ring holds 6, 8 or 10 tokens by chance.
@@ -130,18 +132,20 @@ Findings
        Icarus run uses typical delays. If the kit's delay cells slow by 1.6 and the
        register by 1.8 at ss, a request delay with margin at tt is short at ss.
      - serious
-     - An ngspice bench will pass several differing words through the extracted FIFO at tt
-       and ss, and the Icarus testbench will run with routed delays from both corners.
-     - planned with the FIFO
+     - An ngspice bench passes differing words through the extracted FIFO at tt and ss,
+       and the Icarus testbench runs with routed delays from both corners.
+     - the fifo bench of ``signoff run`` (fifo.errors 0 at tt and ss) and
+       ``tests/test_fifo_block.py``, 40 words at tt and ss with the routed SDF (:doc:`block`)
    * - S3
      - Resetting the two-phase FIFO after an odd number of words drops in_ack and out_req
        while in_req and out_ack stay high, so the consumer takes a word that was never sent
        and stage 1 captures stale data after release.
      - serious
-     - The FIFO's port description will state that producer and consumer reset with the
-       FIFO and hold in_req and out_ack low before release, and a test will reset after an
-       odd number of words.
-     - planned with the FIFO
+     - The block guide states that producer and consumer reset with the FIFO and hold
+       in_req and out_ack low until release, and the testbench resets after an odd number
+       of words.
+     - the FIFO testbench resets after 11 words at the minimum width of 2.8 ns; a
+       behavioural FIFO that ignores the reset fails it (``tests/test_fifo.py``)
    * - R12
      - Lowering in_req before the FIFO reset is itself a two-phase request. From the
        all-high idle state the first C-element falls, the edge runs down the FIFO and the
@@ -150,8 +154,9 @@ Findings
      - serious
      - in_req and out_ack go low only after ``fifo_reset_b`` falls and stay low until it
        rises, and the reset has a minimum width at ss.
-     - planned with the FIFO testbench, which resets after an odd number of words and at
-       the minimum width (project row S3)
+     - the FIFO testbench, which lowers in_req and out_ack 0.5 ns after fifo_reset_b falls,
+       resets after 11 words at the minimum width of 2.8 ns and fails on any unexplained
+       in_ack or out_req edge (``tests/test_fifo_block.py``, tt and ss)
    * - R13
      - The plan's CI table summed 8-core wall minutes. Characterisation alone was 80
        core-minutes and the rest at least 43, so the budget of 120 core-minutes was
@@ -177,7 +182,8 @@ Findings
        table leaves out; it annotates no SDF (``make unit`` of 2026-12-23). The SDF check
        is ``tests/test_sdf.py`` (:doc:`block`), in which one delay cell's simulated delay
        equals its SDF value rounded to the kit's 10 ps (``make unit`` of 2026-12-23). The
-       windows per corner and the early-request fault are planned with the FIFO
+       fr_detff_1 model takes its windows from the ss Liberty with ``FR_CORNER_SS``, and the
+       early_request fault fails the routed FIFO testbench at both corners
    * - R15
      - A committed CDL view that no rebuild compares can keep an old width after a
        re-size, and a user's KLayout LVS then fails.
@@ -211,8 +217,8 @@ Findings
        equal the Liberty values at both CLK edges, at tt and ss, OpenSTA's raw SDF fails
        the runner, and the routed fr_trng runs with its cleaned SDF at both corners
        without an SDF message (``make unit`` of 2026-12-23). OpenSTA 3.1.0 still writes
-       both CLK-to-Q arcs of fr_detff_1 as ``IOPATH CLK Q``. The FIFO testbench is not
-       built yet
+       both CLK-to-Q arcs of fr_detff_1 as ``IOPATH CLK Q``. The FIFO testbench runs the
+       routed block with the cleaned SDF at tt and ss
    * - R18
      - A sampler check that judges the ring stage fails a good sampler. D is the stage
        through an inverter, and it moves 34 ps (tt) to 55 ps (ss) after the stage, so
