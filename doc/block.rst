@@ -635,7 +635,7 @@ run`` on the same block.
    * - detailed routing
      - 0 violations
    * - kit DRC and LVS of the merged GDS
-     - no violation (routed item, devices as the signoff run reports them)
+     - no violation, 1212 devices match (routed item of ``signoff run`` on 2026-12-23 at 06:10 UTC)
    * - flow time
      - 75 s wall, 164 s CPU, netlist comparisons included
 

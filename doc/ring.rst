@@ -145,6 +145,12 @@ clean-clone run above. The custom ring lost under 1 percent at both corners.
 The stretch goal of a speedup of 2.0 is still met at both corners. The reference ring's
 small gain comes from the new placement and routing, since nothing was added to it.
 
+With the FIFO beside both rings, the block was placed and routed again. The FIFO is held in
+reset during the ring bench. ``signoff run signoff/fickle_ring.toml`` of 2026-12-23 at
+06:10 UTC gave 2039.2 MHz and 1277.6 MHz for the custom ring at tt and ss, 1008.9 MHz and
+626.6 MHz for the reference ring, and a speedup of 2.021 at tt and 2.039 at ss, all within
+0.4 percent of the figures with the sampler alone.
+
 Settling after release
 ----------------------
 
