@@ -28,10 +28,10 @@ def broken_block(tmp_path):
     import shutil
     import subprocess
 
-    def apply(case):
+    def apply(case, cases="reset_state"):
         if not shutil.which("patch"):
             pytest.fail("patch is not on PATH")
-        patch = ROOT / "tests" / "cases" / "reset_state" / f"{case}.patch"
+        patch = ROOT / "tests" / "cases" / cases / f"{case}.patch"
         netlist = tmp_path / f"{case}.v"
         result = subprocess.run(["patch", "--fuzz=0", "--no-backup-if-mismatch", "-o", str(netlist),
                                  str(ROOT / "block" / "fr_trng" / "fr_trng.v"), str(patch)],

@@ -46,8 +46,8 @@ async def follow(signal, changes):
 async def edge_at(dut, time_ps):
     """Toggle sample_clk at time_ps; returns the sampled stage and D as they are at the edge."""
     await Timer(time_ps - now_ps(), unit="ps")
-    stage = stage_values(dut.ring.value)[SAMPLED]
-    data = level(dut.sample_d)
+    stage = stage_values(dut.block.ring.value)[SAMPLED]
+    data = level(dut.block.sample_d)
     dut.sample_clk.value = 1 - int(dut.sample_clk.value)
     return stage, data
 
@@ -93,7 +93,7 @@ async def sampler(dut):
     released = now_ps()
     bits, data = [(released, level(dut.random_bit))], []
     cocotb.start_soon(follow(dut.random_bit, bits))
-    cocotb.start_soon(follow(dut.sample_d, data))
+    cocotb.start_soon(follow(dut.block.sample_d, data))
     log.info("ring released at %.3f ns, sample_clk held for %d ns", released / 1000, SETTLE_NS)
     await Timer(SETTLE_NS, unit="ns")
 
