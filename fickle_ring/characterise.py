@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,6 +19,8 @@ from fickle_ring import ROOT, logic
 KIT = "ihp-sg13g2"
 NGSPICE_TIMEOUT = 900
 QUICK_SLEW = 50e-12
+WALK_GAP = 0.3e-9
+MAX_STEP = 50e-12
 
 
 class CharacteriseError(RuntimeError):
@@ -133,36 +136,56 @@ def pwl(points):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
+def walk_times(cell_logic, path, load, grid):
+    """Centres of the walk's edges and the start of the measured ramp.
+
+    A walk edge that moves Q waits for Q to settle at 'load'. One that leaves Q waits only
+    WALK_GAP, because the simulation step is set by the measured edge and an idle walk
+    was half the cost of a table.
+    """
+    quick = ramp(QUICK_SLEW, grid)
+    centres, start = [], WALK_GAP
+    for moved in cell_logic.output_moves(path):
+        centres.append(start + quick / 2)
+        start = centres[-1] + quick / 2 + (settle_time(load) if moved else WALK_GAP)
+    return centres, start
+
+
 def input_waves(cell_logic, path, pin, slew, load, corner, grid):
     """PWL points of each input: walk 'path', then move 'pin'; returns (waves, edge centre, end)."""
-    step = settle_time(load)
     quick = ramp(QUICK_SLEW, grid)
     measured = ramp(slew, grid)
     vectors = list(path) + [cell_logic.flip(path[-1], pin)]
-    centre = len(path) * step
+    centres, start = walk_times(cell_logic, path, load, grid)
+    centres.append(start + measured / 2)
     waves = {}
     for at, name in enumerate(cell_logic.inputs):
         points = [(0.0, vectors[0][at] * corner.vdd)]
         for index in range(1, len(vectors)):
             old, new = vectors[index - 1][at], vectors[index][at]
-            middle = index * step
+            middle = centres[index - 1]
             half = (measured if index == len(vectors) - 1 else quick) / 2
             # keep a point at every possible edge so that every run has the same count
             points.append((middle - half, old * corner.vdd))
             points.append((middle + half, new * corner.vdd))
         waves[name] = points
-    return waves, centre, centre + measured / 2 + step
+    return waves, centres[-1], centres[-1] + measured / 2 + settle_time(load)
 
 
-def tran_line(slew, load, start, end, grid):
-    """A step of a tenth of an estimate of the output edge.
+def tran_line(slew, load, start, end, grid, quiet=False):
+    """A step of a tenth of an estimate of the output edge, at most MAX_STEP.
 
     The input ramp needs no step of its own, because its corners are breakpoints and its
-    middle is known exactly.
+    middle is known exactly. The estimate fits fr_c2_1's weak output, and the ring stages
+    switch 300 fF three times faster, so MAX_STEP keeps their heavy loads within about 1
+    percent of a run with an eighth of the step. A quiet run, in which Q holds, may take a
+    fortieth of a slow input ramp instead.
     """
     output_edge = 25e-12 + 4.5e-12 * load / 1e-15
-    step = max(0.5e-12, output_edge / 10)
-    return f"tran {step:.4g} {end + 20e-12:.6g} {start - 1e-9:.6g} {step:.4g}"
+    step = max(0.5e-12, min(output_edge / 10, MAX_STEP))
+    if quiet:
+        step = max(step, ramp(slew, grid) / 40)
+    return f"tran {step:.4g} {end + 20e-12:.6g} {max(0.0, start - 1e-9):.6g} {step:.4g}"
 
 
 def deck_head(cell, netlist, ports, corner, title):
@@ -204,7 +227,7 @@ def edge_deck(cell_logic, netlist, ports, corner, grid, pin, path, rising, point
         waves, centre, end = input_waves(cell_logic, path, pin, slew, load, corner, grid)
         start = centre - ramp(slew, grid) / 2
         lines += [f"alter @v{name.lower()}[pwl] = [ {pwl(wave)} ]" for name, wave in waves.items()]
-        lines += [f"alter cload = {load:.6g}", tran_line(slew, load, start, end, grid),
+        lines += [f"alter cload = {load:.6g}", tran_line(slew, load, start, end, grid, quiet=not timed),
                   f'echo "point {index} centre {centre:.9g} end {end:.9g}"']
         if timed:
             lines += [f"meas tran t{key} when v({output})={levels[name]:.6g} {sense}=1 td={start:.6g}"
@@ -248,26 +271,47 @@ def leakage_deck(cell_logic, netlist, ports, corner, states, title):
 VALUE = re.compile(r"^\s*([\w().]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+USAGE = threading.local()
+
+
+def reap(process, where):
+    """Wait for ngspice and return its CPU seconds; a run past NGSPICE_TIMEOUT is killed."""
+    deadline = time.monotonic() + NGSPICE_TIMEOUT
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            process.wait()
+            raise CharacteriseError(f"{where}: ngspice ran past {NGSPICE_TIMEOUT} s")
+        time.sleep(0.02)
+
+
 def run_ngspice(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    out = folder / f"{name}.out"
     try:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                             capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
+        with open(out, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                       stdout=handle, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise CharacteriseError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{folder / name}.sp: ngspice ran past {NGSPICE_TIMEOUT} s") from None
-    log = run.stdout + run.stderr
-    (folder / f"{name}.out").write_text(log)
+
+    # count the run's CPU time against the job that runs it
+    cpu = reap(process, f"{folder / name}.sp")
+    USAGE.cpu = getattr(USAGE, "cpu", 0.0) + cpu
+    log = out.read_text(errors="replace")
     errors = [line for line in log.splitlines()
               if re.search(r"\berror\b|failed|no such vector|could not find|aborted", line, re.I)]
-    if run.returncode != 0 or errors:
+    if process.returncode != 0 or errors:
         raise CharacteriseError(f"{folder / name}.sp: ngspice "
-                                + (errors[0].strip() if errors else f"exit {run.returncode}"))
+                                + (errors[0].strip() if errors else f"exit {process.returncode}"))
     return log
 
 
@@ -300,9 +344,13 @@ class Job:
     corner: str
     name: str
     run: object
+    cpu: float = 0.0
 
     def __call__(self):
-        return self.run()
+        USAGE.cpu = 0.0
+        result = self.run()
+        self.cpu = USAGE.cpu
+        return result
 
 
 def table_rows(log, points, rising, corner, grid, where):
@@ -501,20 +549,37 @@ def run_jobs(jobs, workers, say=print):
                     other.cancel()
                 raise
             say(f"characterise: {done}/{len(jobs)} {job.cell} {job.corner} {job.name} "
-                f"({time.monotonic() - started:.0f} s)")
+                f"({time.monotonic() - started:.0f} s, {job.cpu:.1f} s CPU)")
     return results
+
+
+def costs(jobs):
+    """ngspice runs and CPU seconds of each cell, over its corners."""
+    found = {}
+    for job in jobs:
+        entry = found.setdefault(job.cell, {"runs": 0, "cpu_s": 0.0})
+        entry["runs"] += 1
+        entry["cpu_s"] += job.cpu
+    return found
 
 
 # reduce measured rows to Liberty figures
 
-def slowest(tables):
-    """Per point, the row of the state with the longest delay; tables are lists of rows in grid order."""
+def worst(tables):
+    """Per point, the longest delay and the longest transition over the side states.
+
+    Tables are lists of rows in grid order. The transition is taken on its own rather than
+    from the slowest state, because side states whose delays tie within a picosecond can
+    differ by half in their transition (fr_strss_1's SET_B to Q rise at 300 fF), and the
+    slowest of them then changes with the simulator's step.
+    """
     if not tables:
         raise CharacteriseError("no table to choose from")
     counts = {len(rows) for rows in tables}
     if len(counts) != 1:
         raise CharacteriseError("tables of one arc differ in size")
-    return [max(rows, key=lambda row: row["delay"]) for rows in zip(*tables)]
+    return [{"delay": max(row["delay"] for row in rows), "transition": max(row["transition"] for row in rows)}
+            for rows in zip(*tables)]
 
 
 def mean(values):
@@ -533,7 +598,7 @@ def figures(cell_logic, corner, grid, results):
     for arc in cell_logic.arcs():
         edge = "rise" if arc.edge else "fall"
         tables = [rows(f"{arc.pin}_{edge}_{''.join(map(str, state[0]))}{state[1]}") for state in arc.states]
-        chosen = slowest(tables)
+        chosen = worst(tables)
         energy = [mean(values) for values in zip(*[[row["energy"] for row in table] for table in tables])]
         arcs.append({"pin": arc.pin, "edge": edge, "sense": arc.sense,
                      "delay": [row["delay"] for row in chosen],
@@ -582,13 +647,17 @@ def characterise(cells, corners, workers, netlists, build, say=print, sources=No
         jobs += making(tables[cell], netlist, CORNERS[corner], grids[corner], folder)
     say(f"characterise: {len(jobs)} ngspice runs for {len(cells)} cells at {', '.join(corners)} on {workers} workers")
     results = run_jobs(jobs, workers, say)
+    spent = costs(jobs)
+    for cell, entry in spent.items():
+        say(f"characterise: {cell} took {entry['runs']} ngspice runs and {entry['cpu_s'] / 60:.2f} "
+            f"core-minutes at {', '.join(corners)}")
     found = {}
     for corner in corners:
         found[corner] = {}
         for cell in cells:
             reduce = clocked_figures if isinstance(tables[cell], logic.Clocked) else figures
             found[corner][cell] = reduce(tables[cell], CORNERS[corner], grids[corner], results)
-    return found, grids
+    return found, grids, spent
 
 
 def main(argv=None):
@@ -612,12 +681,13 @@ def main(argv=None):
             parser.error(f"--netlist takes CELL=PATH, not {entry!r}")
         sources[cell] = path
     try:
-        found, grids = characterise(args.cells, corners, args.workers, args.netlists, args.build, sources=sources)
+        found, grids, spent = characterise(args.cells, corners, args.workers, args.netlists, args.build,
+                                           sources=sources)
     except (CharacteriseError, logic.LogicError) as error:
         print(f"characterise: FAIL: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps({"grids": grids, "cells": found}, indent=1))
+    Path(args.out).write_text(json.dumps({"grids": grids, "cells": found, "cost": spent}, indent=1))
     print(f"characterise: wrote {args.out}")
     return 0
 

@@ -125,6 +125,18 @@ class Logic:
             state = previous[state]
         return steps[::-1]
 
+    def output_moves(self, path):
+        """Whether Q moves at each step of 'path' after the first vector, which sets it."""
+        levels = {self.next(path[0], held) for held in (0, 1)}
+        if len(levels) != 1:
+            raise LogicError(f"{self.name}: the walk starts at {path[0]}, which does not set Q")
+        held, moves = levels.pop(), []
+        for vector in path[1:]:
+            following = self.next(vector, held)
+            moves.append(following != held)
+            held = following
+        return moves
+
     def statetable(self):
         """Rows of a Liberty statetable: input levels, then the node's next value."""
         rows = []
@@ -196,6 +208,11 @@ class Clocked:
         if data != held:
             steps.append((clock, data))
         return steps
+
+    def output_moves(self, path):
+        """Whether Q can move at each step of 'path': at every CLK edge, since Q starts unknown."""
+        at = self.inputs.index(self.clock)
+        return [before[at] != after[at] for before, after in zip(path, path[1:])]
 
     def statetable(self):
         """Rows of a Liberty statetable on (CLK, D), edge rows first, then the held levels."""

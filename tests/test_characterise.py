@@ -122,20 +122,27 @@ def test_missing_point_fails():
         ch.parse_points(log, ("t50",), 2, "probe")
 
 
-# slowest side state
+# worst side state
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_slowest_state_in_either_order(order):
-    fast = [{"delay": 1e-10, "tag": "fast"}, {"delay": 3e-10, "tag": "fast"}]
-    slow = [{"delay": 2e-10, "tag": "slow"}, {"delay": 2e-10, "tag": "slow"}]
-    tables = [fast, slow]
-    chosen = ch.slowest([tables[at] for at in order])
-    assert [row["tag"] for row in chosen] == ["slow", "fast"]
+def test_worst_delay_and_transition_in_either_order(order):
+    first = [{"delay": 1e-10, "transition": 5e-11}, {"delay": 3e-10, "transition": 4e-11}]
+    second = [{"delay": 2e-10, "transition": 3e-11}, {"delay": 2e-10, "transition": 6e-11}]
+    tables = [first, second]
+    chosen = ch.worst([tables[at] for at in order])
+    print(f"worst of two states, order {order}: {chosen}")
+    assert [row["delay"] for row in chosen] == [2e-10, 3e-10]
+    assert [row["transition"] for row in chosen] == [5e-11, 6e-11]
 
 
-def test_slowest_of_nothing_fails():
+def test_worst_of_nothing_fails():
     with pytest.raises(ch.CharacteriseError):
-        ch.slowest([])
+        ch.worst([])
+
+
+def test_worst_of_unequal_tables_fails():
+    with pytest.raises(ch.CharacteriseError, match="differ in size"):
+        ch.worst([[{"delay": 1e-10, "transition": 1e-11}], []])
 
 
 # Liberty writer

@@ -89,7 +89,7 @@ def test_edge_that_cannot_switch_fails(flop, grid, tmp_path):
     # D equals Q before the edge, so Q stays and the table must stop
     deck = ch.edge_deck(flop, SCHEMATIC, ch.subcircuit_ports(SCHEMATIC, "fr_detff_1"), TT, grid, "CLK",
                         flop.path(0, 1, 1), False, [(grid["slews"][0], grid["loads"][0])], "probe", True)
-    with pytest.raises(ch.CharacteriseError, match="meas tran t50 .* failed"):
+    with pytest.raises(ch.CharacteriseError, match=r"measure\s+t50|meas tran t50 .* failed"):
         ch.run_ngspice(deck, tmp_path, "probe")
 
 
