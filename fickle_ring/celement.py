@@ -417,7 +417,8 @@ def output_stage(cell, core, wn, wp, fingers=2, rail_source=True):
     The contact columns alternate source and drain from a source, and every drain joins
     the Q line in the middle row, which the sources leave free. The NMOS sources go to
     VSS, or with rail_source False get Metal2 landings for the series device of a set.
-    Widths are per finger.
+    Widths are per finger. The lanes start from core's x_column, or from the fifth contact
+    column of a core from draw.
     """
     if fingers < 1:
         raise ValueError(f"{cell.name}: output stage with {fingers} fingers")
@@ -452,7 +453,7 @@ def output_stage(cell, core, wn, wp, fingers=2, rail_source=True):
     paint("poly", gates[0], OUT_STRAP[0], r(gates[-1] + GATE), OUT_STRAP[1])
 
     # X lanes from the network to contacts below and above the Q line
-    x4 = core["cuts"][4]
+    x4 = core.get("x_column", core["cuts"][4])
     for pad, lane in ((X_PAD_LOW, N_LANE), (X_PAD_HIGH, P_LANE)):
         paint("poly", r(cut_right - CUT - 0.07), pad[0], r(gates[0] + GATE), pad[1])
         paint("pc", r(cut_right - CUT), lane[0], cut_right, lane[1])
@@ -481,3 +482,122 @@ def output_stage(cell, core, wn, wp, fingers=2, rail_source=True):
     q_pad = core["pads"]["Q"]
     paint("metal1", q_pad[0], MID_LINE[0], r(drains[-1] + CUT), MID_LINE[1])
     return {"q_column": q_column, "sources": landings, "right": right}
+
+
+# three-input network
+# Both networks share the gate order C, B, A, A, B, C, Q over the diffusion nodes
+#   NMOS  VSS a2 a1 X q1 X q1 VSS      PMOS  VDD b2 b1 X r1 X r1 VDD
+# The chain nodes a1, a2, b1 and b2 carry no contact, so the first three gates sit at the
+# poly space. C is strapped below the NMOS, B above the PMOS, and the two A gates by a
+# poly bar in the middle row under one contact.
+POLY_SPACE = 0.18
+
+
+def three_input_network(cell, x0, wn, wp):
+    """Draw the network of a three-input C-element with its Activ starting at x0.
+
+    Returns the gate pads (A, B, C and Q), the contact columns, the first X column, which
+    output_stage starts its X lanes from, and the right Activ edge.
+    """
+    # The narrowest strips still hold one cut in the columns that stop short of a lane.
+    n_min = r(LANE_CONTACT_BOTTOM + CUT + CUT_IN_ACTIV - N_BOTTOM)
+    p_min = r(HIGH_CONTACT_BOTTOM + CUT + CUT_IN_ACTIV - P_BOTTOM)
+    if not (n_min <= wn <= r(N_TOP_MAX - N_BOTTOM)):
+        raise ValueError(f"{cell.name}: network NMOS width {wn} outside {n_min} to "
+                         f"{r(N_TOP_MAX - N_BOTTOM)}")
+    if not (p_min <= wp <= r(P_TOP_MAX - P_BOTTOM)):
+        raise ValueError(f"{cell.name}: network PMOS width {wp} outside {p_min} to "
+                         f"{r(P_TOP_MAX - P_BOTTOM)}")
+
+    paint = cell.paint
+    n_top = r(N_BOTTOM + wn)
+    p_top = r(P_BOTTOM + wp)
+    rail = cell.template["rail"]["width"] / 2
+    height = cell.height
+
+    # place the chain gates at the poly space and the rest at the contact pitch
+    first = r(x0 + CUT_IN_ACTIV)
+    gates = [r(first + CUT + CUT_TO_GATE)]
+    for _ in range(2):
+        gates.append(r(gates[-1] + GATE + POLY_SPACE))
+    cuts = [first, r(gates[2] + GATE + CUT_TO_GATE)]
+    for k in range(4):
+        gates.append(r(cuts[1] + CUT + CUT_TO_GATE + k * PITCH))
+        cuts.append(r(cuts[1] + (k + 1) * PITCH))
+    right = r(cuts[5] + CUT + CUT_IN_ACTIV)
+
+    # network strips
+    paint("ndiff", x0, N_BOTTOM, right, n_top)
+    paint("pdiff", x0, P_BOTTOM, right, p_top)
+
+    # gates, with C strapped below the NMOS and B above the PMOS
+    for k, gate in enumerate(gates):
+        bottom = B_STRAP[0] if k in (0, 5) else SHORT_GATE_BOTTOM
+        top = A_STRAP[1] if k in (1, 4) else SHORT_GATE_TOP
+        paint("poly", gate, bottom, r(gate + GATE), top)
+    paint("poly", gates[0], B_STRAP[0], r(gates[5] + GATE), B_STRAP[1])
+    paint("poly", gates[1], A_STRAP[0], r(gates[4] + GATE), A_STRAP[1])
+
+    # NMOS contacts: VSS X q1 X q1 VSS
+    low_bottom = r(N_BOTTOM + CUT_IN_ACTIV)
+    low_top = r(LOW_CONTACT_TOP - ENDCAP)
+    lane_top = min(r(n_top - CUT_IN_ACTIV), r(N_LANE[1] - ENDCAP))
+    nmos = [
+        (low_bottom, lane_top, -rail, None),
+        (low_bottom, lane_top, None, N_LANE[1]),
+        (low_bottom, low_top, LOW_LANE[0], None),
+        (LANE_CONTACT_BOTTOM, lane_top, None, N_LANE[1]),
+        (low_bottom, low_top, LOW_LANE[0], None),
+        (low_bottom, low_top, -rail, None),
+    ]
+    for x, (bottom, top, metal_bottom, metal_top) in zip(cuts, nmos):
+        paint("ndc", x, bottom, r(x + CUT), top)
+        paint("metal1", x, r(bottom - ENDCAP) if metal_bottom is None else metal_bottom,
+              r(x + CUT), r(top + ENDCAP) if metal_top is None else metal_top)
+
+    # PMOS contacts: VDD X r1 X r1 VDD
+    p_cut_bottom = r(P_BOTTOM + CUT_IN_ACTIV)
+    p_cut_top = r(p_top - CUT_IN_ACTIV)
+    pmos = [
+        (p_cut_bottom, p_cut_top, None, height + rail),
+        (p_cut_bottom, p_cut_top, P_LANE[0], None),
+        (HIGH_CONTACT_BOTTOM, p_cut_top, None, UP_LANE[1]),
+        (p_cut_bottom, min(p_cut_top, LANE_CONTACT_TOP), P_LANE[0], None),
+        (HIGH_CONTACT_BOTTOM, p_cut_top, None, UP_LANE[1]),
+        (HIGH_CONTACT_BOTTOM, p_cut_top, None, height + rail),
+    ]
+    for x, (bottom, top, metal_bottom, metal_top) in zip(cuts, pmos):
+        paint("pdc", x, bottom, r(x + CUT), top)
+        paint("metal1", x, r(bottom - ENDCAP) if metal_bottom is None else metal_bottom,
+              r(x + CUT), r(top + ENDCAP) if metal_top is None else metal_top)
+
+    # X beside the gap, q1 and r1 beside the rails
+    lanes = {
+        "X": [(cuts[1], N_LANE[0], r(cuts[3] + CUT), N_LANE[1]),
+              (cuts[1], P_LANE[0], r(cuts[3] + CUT), P_LANE[1])],
+        "q1": [(cuts[2], LOW_LANE[0], r(cuts[4] + CUT), LOW_LANE[1])],
+        "r1": [(cuts[2], UP_LANE[0], r(cuts[4] + CUT), UP_LANE[1])],
+    }
+    for net, pieces in lanes.items():
+        for lane in pieces:
+            paint("metal1", *lane)
+        cell.label(net, *pieces[0])
+
+    # gate contacts in the middle row
+    # The C contact sits left of the first gate, because the second gate is only the poly
+    # space away and a centred pad would come too close to it.
+    pads = {}
+    a_centre = r(cuts[1] + CUT / 2)
+    paint("poly", gates[2], MID_POLY[0], r(gates[3] + GATE), MID_POLY[1])
+    c_right = r(gates[0] + GATE)
+    paint("poly", r(c_right - 0.30), MID_POLY[0], c_right, MID_POLY[1])
+    centres = {"C": r(c_right - 0.15), "A": a_centre,
+               "B": r(gates[4] + GATE / 2), "Q": r(gates[6] + GATE / 2)}
+    for name, centre in centres.items():
+        if name in ("B", "Q"):
+            paint("poly", r(centre - 0.15), MID_POLY[0], r(centre + 0.15), MID_POLY[1])
+        paint("pc", r(centre - CUT / 2), MID_CUT[0], r(centre + CUT / 2), MID_CUT[1])
+        pads[name] = (r(centre - 0.165), MID_PAD[0], r(centre + 0.165), MID_PAD[1])
+        paint("metal1", *pads[name])
+
+    return {"pads": pads, "cuts": cuts, "gates": gates, "x_column": cuts[1], "right": right}

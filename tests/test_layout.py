@@ -107,6 +107,18 @@ def test_input_inverter_outside_its_bounds_fails(template, wn, wp, message):
         celement.input_inverter(cell, 0.12, wn, wp)
 
 
+@pytest.mark.parametrize("wn, wp, message", [
+    (0.345, 1.01, "network NMOS width"),
+    (0.735, 1.01, "network NMOS width"),
+    (0.73, 0.635, "network PMOS width"),
+    (0.73, 1.015, "network PMOS width"),
+])
+def test_three_input_network_outside_its_bounds_fails(template, wn, wp, message):
+    cell = Cell("probe", template, 10)
+    with pytest.raises(ValueError, match=message):
+        celement.three_input_network(cell, 0.12, wn, wp)
+
+
 def test_jumper_with_one_landing_fails(template):
     cell = Cell("probe", template, 2)
     with pytest.raises(ValueError, match="needs two landings"):
