@@ -1,6 +1,6 @@
 # fickle-ring build
 
-CELLS := fr_c2_1 fr_strs_1 fr_c2r_1 fr_strsr_1 fr_strss_1
+CELLS := fr_c2_1 fr_strs_1 fr_c2r_1 fr_strsr_1 fr_strss_1 fr_c2_2 fr_c2s_1
 # cells with a clock, drawn, abstracted, extracted and netlisted like CELLS
 CLOCKED := fr_detff_1
 DRAWN := $(CELLS) $(CLOCKED)
