@@ -121,7 +121,7 @@ def section(form, cell, kit):
     for item in rows(cell, kit):
         ratio = item["cell"] / item["kit"]
         values = [f"{value * item['scale']:.{item['digits']}f} {pin}".rstrip()
-                  for value, pin in ((item["cell"], item["pins"][0]), (item["kit"], item["pins"][1]))]
+                  for value, pin in zip((item["cell"], item["kit"]), item["pins"])]
         goal = judge(ratio) if item["judged"] else ""
         lines.append(f"{item['figure']:<28} {values[0]:>12} {values[1]:>12} {ratio:11.3f}  "
                      f"{goal}".rstrip())

@@ -39,7 +39,7 @@ class Form:
     heading: str
     gates: dict
     inputs: tuple
-    pins: str
+    pin_order: str
     feedback: str
     report: str
     controls: dict = field(default_factory=dict)
@@ -68,7 +68,7 @@ FORMS = {
             "nand_q": (NAND3, {"A": "ab", "B": "aq", "C": "bq", "Y": "Q"}),
         },
         inputs=("A", "B"),
-        pins="pins A, B, C in that order",
+        pin_order="pins A, B, C in that order",
         feedback="the feedback NAND2s that switch after Q rises.",
         report="kit_celement_tt.txt",
     ),
@@ -82,7 +82,7 @@ FORMS = {
             "nand_q": (NAND2_2, {"A": "ab", "B": "abq", "Y": "Q"}),
         },
         inputs=("A", "B"),
-        pins="pins A1, A2, B1 and A, B in that order",
+        pin_order="pins A1, A2, B1 and A, B in that order",
         feedback="the feedback O21AI that switches after Q rises.",
         report="kit_c2_2_tt.txt",
     ),
@@ -96,7 +96,7 @@ FORMS = {
             "nor_q": (NOR2_2, {"A": "ab", "B": "abq", "Y": "Q"}),
         },
         inputs=("A", "B"),
-        pins="pins A1, A2, B1 and A, B in that order",
+        pin_order="pins A1, A2, B1 and A, B in that order",
         feedback="the feedback A21OI that switches after Q falls.",
         report="kit_c2_2_nor_tt.txt",
     ),
@@ -111,7 +111,7 @@ FORMS = {
             "aoi_q": (A21OI_2, {"A1": "ab", "A2": "qb", "B1": "nab", "Y": "Q"}),
         },
         inputs=("A", "B"),
-        pins="pins A1, A2, B1 in that order",
+        pin_order="pins A1, A2, B1 in that order",
         feedback="the feedback inverter that switches after every edge of Q.",
         report="kit_c2_2_aoi_tt.txt",
     ),
@@ -127,7 +127,7 @@ FORMS = {
         },
         inputs=("A", "B"),
         controls={"SET_B": (True, True)},
-        pins="pins A, B, C, D in that order",
+        pin_order="pins A, B, C, D in that order",
         feedback="the feedback NAND2s that switch after Q rises.",
         report="kit_c2s_1_tt.txt",
     ),
@@ -144,7 +144,7 @@ FORMS = {
             "nand_q": (NAND4, {"A": "abc", "B": "aq", "C": "bq", "D": "cq", "Y": "Q"}),
         },
         inputs=("A", "B", "C"),
-        pins="pins A, B, C, D in that order",
+        pin_order="pins A, B, C, D in that order",
         feedback="the feedback NAND2s that switch after Q rises.",
         report="kit_c3_1_tt.txt",
     ),
@@ -532,7 +532,7 @@ def report(result):
         form.heading,
         f"Liberty {Path(result['liberty']).name}",
         "Gates: " + ", ".join(f"{', '.join(names)} on {cell}" for cell, names in cells.items())
-        + f" ({form.pins})",
+        + f" ({form.pin_order})",
         f"Input slew {SLEW * 1000:.1f} ps, load {LOAD * 1000:.1f} fF, so Q drives "
         f"{rise_load * 1000:.2f} fF rising and {fall_load * 1000:.2f} fF falling",
     ]

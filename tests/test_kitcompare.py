@@ -115,7 +115,7 @@ def test_flat_liberty_picks_each_edge_slower_input(tmp_path, kit_liberty, capsys
 
 
 def test_report_matches_the_committed_one(tmp_path, kit_liberty):
-    print("fr_c2_1 beside its kit form from lib/fickle_ring_tt.lib equals reports/kit_compare_tt.txt")
+    print("fr_c2_1 of lib/fickle_ring_tt.lib beside its kit form, as in the committed report")
     code, out = compare(tmp_path, kit_liberty, ROOT / "lib" / "fickle_ring_tt.lib", "fr_c2_1")
     assert code == 0
     text = out.read_text()
