@@ -28,6 +28,8 @@ UNITS = {
 def check_units(library, path):
     for key, expected in UNITS.items():
         value = library.get(key)
+        if value is None:
+            raise KitrefError(f"{path}: no {key}")
         text = "".join(str(part) for part in value) if isinstance(value, list) else unquote(value)
         if text.lower() != expected.lower():
             raise KitrefError(f"{path}: {key} is '{text}', and only {expected} is read")
