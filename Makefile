@@ -19,8 +19,12 @@ CONSTRAINTS := build/constraints/constraints.json
 LIBS := $(CORNERS:%=build/lib/fickle_ring_%.lib)
 VERILOG := $(DRAWN:%=build/verilog/%.v)
 CDL := build/cdl/fickle_ring.cdl
-REPORTS := build/reports/arcs.txt build/reports/kit_celement_tt.txt build/reports/constraints.txt
-RELEASE_CELLS := fr_c2r_1 fr_strsr_1 fr_strss_1
+# kit forms of the library's C-elements, one report each, and the cells set beside them
+KIT_FORMS := c2_2 c2_2_nor c2_2_aoi c2s_1 c3_1
+KIT_REPORTS := $(KIT_FORMS:%=build/reports/kit_%_tt.txt)
+COMPARED := fr_c2_1 fr_c2_2 fr_c2s_1 fr_c3_1
+REPORTS := build/reports/arcs.txt build/reports/kit_celement_tt.txt $(KIT_REPORTS) build/reports/kit_compare_tt.txt build/reports/constraints.txt
+RELEASE_CELLS := fr_c2r_1 fr_strsr_1 fr_strss_1 fr_c2s_1
 DETFF_NETLIST ?= build/extracted/fr_detff_1.spice
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 BLOCK_SCHEMATIC := build/schematic/fr_trng.spice
@@ -99,6 +103,12 @@ build/reports/arcs.txt: $(LIBS) fickle_ring/arcreport.py
 
 build/reports/kit_celement_tt.txt: fickle_ring/kitref.py $(VENV)/.installed
 	$(PYTHON) -m fickle_ring.kitref --out $@
+
+$(KIT_REPORTS): build/reports/kit_%_tt.txt: fickle_ring/kitref.py $(VENV)/.installed
+	$(PYTHON) -m fickle_ring.kitref --form fr_$* --out $@
+
+build/reports/kit_compare_tt.txt: build/lib/fickle_ring_tt.lib fickle_ring/kitcompare.py fickle_ring/kitref.py $(VENV)/.installed
+	$(PYTHON) -m fickle_ring.kitcompare --lib $< --out $@ $(COMPARED)
 
 # copy rebuilt views over the committed ones
 views: $(LEF) $(LIBS) $(VERILOG) $(CDL) $(REPORTS)

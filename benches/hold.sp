@@ -31,6 +31,16 @@ xstrsr_low one_up both_down_b vdd q_strsr_low vdd vss fr_strsr_1
 xstrss_high one_down both_up_b vdd q_strss_high vdd vss fr_strss_1
 xstrss_low one_up both_down_b vdd q_strss_low vdd vss fr_strss_1
 
+* fr_c2_2 and fr_c2s_1 as fr_c2_1, SET_B inactive
+xc2x2_high one_down both_up q_c2x2_high vdd vss fr_c2_2
+xc2x2_low one_up both_down q_c2x2_low vdd vss fr_c2_2
+xc2s_high one_down both_up vdd q_c2s_high vdd vss fr_c2s_1
+xc2s_low one_up both_down vdd q_c2s_low vdd vss fr_c2s_1
+
+* fr_c3_1, Q = C(A, B, C), two inputs steady and one moved last
+xc3_high one_down both_up both_up q_c3_high vdd vss fr_c3_1
+xc3_low one_up both_down both_down q_c3_low vdd vss fr_c3_1
+
 .tran 1n 20.005u 0 50n
 
 .meas tran start_c2_high find v(q_c2_high) at=5n
@@ -91,4 +101,39 @@ xstrss_low one_up both_down_b vdd q_strss_low vdd vss fr_strss_1
 .meas tran most_strss_low max v(q_strss_low) from=5n to=20.005u
 .meas tran up_strss_low param='1000 * (most_strss_low - start_strss_low)'
 .meas tran down_strss_low param='1000 * (start_strss_low - least_strss_low)'
+.meas tran start_c2x2_high find v(q_c2x2_high) at=5n
+.meas tran least_c2x2_high min v(q_c2x2_high) from=5n to=20.005u
+.meas tran most_c2x2_high max v(q_c2x2_high) from=5n to=20.005u
+.meas tran up_c2x2_high param='1000 * (most_c2x2_high - start_c2x2_high)'
+.meas tran down_c2x2_high param='1000 * (start_c2x2_high - least_c2x2_high)'
+
+.meas tran start_c2x2_low find v(q_c2x2_low) at=5n
+.meas tran least_c2x2_low min v(q_c2x2_low) from=5n to=20.005u
+.meas tran most_c2x2_low max v(q_c2x2_low) from=5n to=20.005u
+.meas tran up_c2x2_low param='1000 * (most_c2x2_low - start_c2x2_low)'
+.meas tran down_c2x2_low param='1000 * (start_c2x2_low - least_c2x2_low)'
+
+.meas tran start_c2s_high find v(q_c2s_high) at=5n
+.meas tran least_c2s_high min v(q_c2s_high) from=5n to=20.005u
+.meas tran most_c2s_high max v(q_c2s_high) from=5n to=20.005u
+.meas tran up_c2s_high param='1000 * (most_c2s_high - start_c2s_high)'
+.meas tran down_c2s_high param='1000 * (start_c2s_high - least_c2s_high)'
+
+.meas tran start_c2s_low find v(q_c2s_low) at=5n
+.meas tran least_c2s_low min v(q_c2s_low) from=5n to=20.005u
+.meas tran most_c2s_low max v(q_c2s_low) from=5n to=20.005u
+.meas tran up_c2s_low param='1000 * (most_c2s_low - start_c2s_low)'
+.meas tran down_c2s_low param='1000 * (start_c2s_low - least_c2s_low)'
+
+.meas tran start_c3_high find v(q_c3_high) at=5n
+.meas tran least_c3_high min v(q_c3_high) from=5n to=20.005u
+.meas tran most_c3_high max v(q_c3_high) from=5n to=20.005u
+.meas tran up_c3_high param='1000 * (most_c3_high - start_c3_high)'
+.meas tran down_c3_high param='1000 * (start_c3_high - least_c3_high)'
+
+.meas tran start_c3_low find v(q_c3_low) at=5n
+.meas tran least_c3_low min v(q_c3_low) from=5n to=20.005u
+.meas tran most_c3_low max v(q_c3_low) from=5n to=20.005u
+.meas tran up_c3_low param='1000 * (most_c3_low - start_c3_low)'
+.meas tran down_c3_low param='1000 * (start_c3_low - least_c3_low)'
 .end

@@ -18,6 +18,10 @@ prints every figure of one bench without judging the rest of the library.
        and 50 fF
      - 0.9 to 1.1
      - tt (ss as a stretch row)
+   * - ``balance_c2_2.sp``
+     - ``balance_c2_2.ratio``, the same for fr_c2_2
+     - 0.9 to 1.1
+     - tt (ss as a stretch row)
    * - ``hold.sp``
      - ``hold.droop_mv``, the largest movement of Q of any C-element holding either level
      - 100 mV at most
@@ -44,7 +48,8 @@ Output balance
 
 Both inputs of fr_c2_1 come from one pulse through two sg13g2_buf_1, so Q rises and falls
 with them into the load ``cload``. The bench measures the second rising and falling edges,
-after the first period has settled, and prints their ratio.
+after the first period has settled, and prints their ratio. ``balance_c2_2.sp`` is the same deck for fr_c2_2, whose output
+stage is balanced the same way, and its rows are the project's own.
 
 Hold state
 ----------
@@ -138,7 +143,8 @@ or SPEF, and a FIFO net without parasitics (``tests/test_fifobudget.py``).
 Results
 -------
 
-The figures come from ``signoff run signoff/fickle_ring.toml`` on 2026-12-22.
+The figures come from ``signoff run signoff/fickle_ring.toml`` on 2026-12-23, with the
+three C-elements of use case 4 in the library and fr_c2r_1 re-sized.
 
 .. list-table::
    :header-rows: 1
@@ -149,9 +155,12 @@ The figures come from ``signoff run signoff/fickle_ring.toml`` on 2026-12-22.
    * - balance ratio, 5 / 20 / 50 fF
      - 0.981 / 1.035 / 1.053
      - 0.928 / 0.963 / 0.976
-   * - hold droop over all five C-elements, mV
-     - 0.534
-     - 0.341
+   * - fr_c2_2 balance ratio, 5 / 20 / 50 fF
+     - 0.925 / 1.015 / 1.070
+     - 0.899 / 0.961 / 0.999
+   * - hold droop over all eight C-elements, mV
+     - 0.763
+     - 0.233
 
 The fifo bench figures come from the signoff run of ``make check`` on 2026-12-23, with the
 block routed at 05:44 UTC that day.
@@ -399,8 +408,8 @@ percent inside it (less time for the data) the cell must fail. Otherwise the ben
 Constraint results
 ~~~~~~~~~~~~~~~~~~
 
-The figures come from ``make constraints WORKERS=6`` on 2026-12-23, on the extracted
-netlists of every cell. ``reports/constraints.txt`` holds every table. The values below
+The figures come from ``make constraints WORKERS=3`` on 2026-12-23, after fr_c2r_1 was
+re-sized and fr_c2s_1 added, on the extracted netlists of every cell. ``reports/constraints.txt`` holds every table. The values below
 are in ps.
 
 .. list-table:: fr_detff_1 at the fastest and the slowest slew pair
@@ -472,17 +481,17 @@ its rising CLK edge.
    * - fr_c2r_1
      - A falling
      - RESET_B
-     - -66.0
-     - 109.0
-     - -105.0
-     - 176.0
+     - -51.0
+     - 86.0
+     - -77.0
+     - 136.0
    * - fr_c2r_1
      - B falling
      - RESET_B
-     - -65.0
-     - 106.0
-     - -102.0
-     - 172.0
+     - -50.0
+     - 84.0
+     - -76.0
+     - 132.0
    * - fr_strsr_1
      - F falling
      - RESET_B
@@ -511,10 +520,26 @@ its rising CLK edge.
      - -6.5
      - 106.0
      - -3.5
+   * - fr_c2s_1
+     - A rising
+     - SET_B
+     - 20.5
+     - 49.0
+     - 30.0
+     - 82.0
+   * - fr_c2s_1
+     - B rising
+     - SET_B
+     - 24.0
+     - 45.0
+     - 35.5
+     - 76.0
 
 A negative setup of a reset cell means that the data may still fall that long after
 RESET_B has risen and Q stays low, because the release takes that long to reach the
-inner node.
+inner node. fr_c2s_1 is released with A and B low, so Q falls on release, and a rising A
+or B races it: the data must be steady about 20 ps before and 50 ps after SET_B rises at
+tt.
 
 .. list-table:: Second simulation at tt
    :header-rows: 1
@@ -528,12 +553,12 @@ inner node.
      - push-out 9.66 %
      - push-out 17.75 %
    * - fr_c2r_1 non_seq_setup_rising, A falling
-     - -66.0 ps
-     - glitch 9.31 %
-     - glitch 34.05 %
+     - -51.0 ps
+     - glitch 9.69 %
+     - glitch 37.24 %
    * - fr_c2r_1 non_seq_hold_rising, A falling
-     - 109.0 ps
-     - push-out 9.41 %
+     - 86.0 ps
+     - push-out 9.32 %
      - failed capture
 
 The run made 1277 ngspice runs for fr_detff_1 at tt and 1304 at ss, of which 189 and 216

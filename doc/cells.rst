@@ -46,10 +46,46 @@ break, because the network's odd-degree nodes are its two midpoints.
      - ring stage, Q = 1 while SET_B is low
      - F, R, SET_B
      - Q
+   * - fr_c2_2
+     - Q = C(A, B), twice the output drive of fr_c2_1
+     - A, B
+     - Q
+   * - fr_c2s_1
+     - Q = C(A, B), Q = 1 while SET_B is low
+     - A, B, SET_B
+     - Q
+   * - fr_c3_1
+     - Q = C(A, B, C)
+     - A, B, C
+     - Q
 
 fr_strs_1 is the stage of a self-timed ring. F takes the output of the stage before, and R
 the output of the stage after, which a small inverter inside the cell turns into the
 second input of the C-element.
+
+More drive and a third input
+----------------------------
+
+fr_c2_2 is fr_c2_1's network with a two-finger output inverter, for a Q that drives a long
+wire or a fan-out of several stages. Its inputs load a driver exactly as fr_c2_1's do.
+
+fr_c3_1 is the three-input C-element. Q rises when A, B and C are all high, falls when
+all three are low, and holds otherwise. Its pull-down conducts for A·B·C + Q·(A + B + C):
+a series chain of C, B and A from VSS to X, and A, B and C in parallel from X to the node
+q1, which an NMOS gated by Q connects to VSS. The pull-up is its dual. Every node of this
+network has even degree, so one strip in the gate order C, B, A, A, B, C, Q holds the whole
+network without a break:
+
+.. code-block:: text
+
+   NMOS   VSS | C | a2 | B | a1 | A | X | A | q1 | B | X | C | q1 | Q | VSS
+   PMOS   VDD | C | b2 | B | b1 | A | X | A | r1 | B | X | C | r1 | Q | VDD
+
+The chain's inner nodes a1, a2, b1 and b2 need no contact, so those gates sit at the poly
+spacing. The C gates are joined below the NMOS, the B gates above the PMOS, and the two A
+gates, which are neighbours, by a poly bar in the middle row under the A contact. The
+labels q1, r1 and X name the lanes that join each node's two columns, for the same reason
+as fr_c2_1's m1, m2, n1 and n2 (see :doc:`views`).
 
 Reset and set
 -------------
@@ -60,7 +96,8 @@ X low, so Q is 0 whatever the inputs are. An active-low set cannot pull X low wi
 transistors, because only a PMOS conducts while SET_B is low. fr_strss_1 therefore sets Q
 itself: its output stage is a NAND of X and SET_B, with a PMOS gated by SET_B from VDD to Q
 and an NMOS gated by SET_B in series with the output NMOS. While the control is high, all
-three cells behave exactly as fr_c2_1 and fr_strs_1.
+three cells behave exactly as fr_c2_1 and fr_strs_1. fr_c2s_1 is fr_strss_1's set on
+fr_c2_1: its output stage is a NAND of X and SET_B.
 
 The network and the control devices leave no free Metal1 track across the core, so the
 three cells join X (or the control) across it with short horizontal Metal2 jumpers, at
@@ -79,8 +116,8 @@ Transistor sizes
 ----------------
 
 Every device is sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um. Widths are total widths in
-um, and a number in parentheses is the count of fingers. In fr_strss_1 the output NMOS is
-in series with the set NMOS, and the output stage is a NAND of X and SET_B.
+um, and a number in parentheses is the count of fingers. In fr_strss_1 and fr_c2s_1 the
+output NMOS is in series with the set NMOS, and the output stage is a NAND of X and SET_B.
 
 .. list-table::
    :header-rows: 1
@@ -105,9 +142,9 @@ in series with the set NMOS, and the output stage is a NAND of X and SET_B.
      - 14
    * - fr_c2r_1
      - none
-     - 0.50 / 0.80
+     - 0.73 / 0.88
      - 0.50 / 0.92
-     - 0.96 / 0.30
+     - 1.92 (2) / 0.30
      - 14
    * - fr_strsr_1
      - 1.52 (2) / 2.28 (2)
@@ -120,6 +157,24 @@ in series with the set NMOS, and the output stage is a NAND of X and SET_B.
      - 0.73 / 1.01
      - 2.40 (5) / 2.625 (5)
      - 4.60 (5) / 0.30
+     - 16
+   * - fr_c2_2
+     - none
+     - 0.50 / 0.80
+     - 1.02 (2) / 1.80 (2)
+     - none
+     - 12
+   * - fr_c2s_1
+     - none
+     - 0.50 / 0.80
+     - 1.00 (2) / 1.04 (2)
+     - 0.96 / 0.30
+     - 14
+   * - fr_c3_1
+     - none
+     - 0.73 / 1.01, each of 7
+     - 0.50 / 0.90
+     - none
      - 16
 
 The output inverter of fr_c2_1 is sized for equal rise and fall times at tt, as in the
@@ -156,12 +211,90 @@ output stages three to five. An output finger is limited to 0.58 um (NMOS) and 0
 (PMOS), and an R inverter NMOS finger to 0.92 um, by the Metal1 space to the X lanes and
 to the input pad.
 
+fr_c2_2's output stage is balanced as fr_c2_1's is. Its PMOS takes two fingers of the
+widest 0.90 um, and its NMOS (two fingers of 0.51 um) was chosen for equal rise and fall
+times. The network is fr_c2_1's and drives twice the gate load, so the ratio spreads a
+little wider than fr_c2_1's over the three loads. The ``balance_c2_2`` bench measures the
+ratio in every ``signoff run`` against the bounds of fr_c2_1's row at tt, and as a stretch
+row at ss, where 5 fF falls 0.1 percent short of 0.9. The figures come from the
+``signoff run`` of 2026-12-23, and ``benches/studies/c2_sizing.txt`` gives the same to
+0.001.
+
+.. list-table:: Rise over fall time of fr_c2_2's Q, 20 to 80 percent
+   :header-rows: 1
+
+   * - Corner
+     - 5 fF
+     - 20 fF
+     - 50 fF
+   * - tt
+     - 0.925
+     - 1.015
+     - 1.070
+   * - ss
+     - 0.899
+     - 0.961
+     - 0.999
+
+fr_c2s_1 and fr_c2r_1 are sized so that a FIFO or ring stage built on them pays no more
+than 5 percent of delay for its set or reset, as the ring's set and reset stages were.
+fr_c2s_1's output NMOS is in series with the set NMOS, so both are about twice fr_c2_1's
+output NMOS (1.00 um in two fingers and 0.96 um). fr_c2r_1 had fr_c2_1's sizes and one
+0.96 um reset NMOS under the network, which made its rising Q 13 percent slower than
+fr_c2_1's (194.2 ps against 171.8 ps from A at tt). Two reset fingers alone left it about
+8 percent slower, so the network NMOS were widened to 0.73 um as well, and the network
+PMOS to 0.88 um to keep the falling edge in line. That costs fr_c2r_1 one site (11 to 12)
+and raises its A capacitance from 3.6 fF to 4.1 fF. Its reset devices start 0.105 um from
+the left edge instead of 0.12 um, which keeps it at 12 sites, because two such edges side
+by side still keep the 0.21 um Activ space. The table gives the delays at 96.6 ps input
+slew and 23.4 fF, rise / fall of Q in ps, from ``lib/fickle_ring_tt.lib`` and
+``lib/fickle_ring_ss.lib`` of ``make liberty`` on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - A to Q, tt
+     - B to Q, tt
+     - A to Q, ss
+     - largest difference from fr_c2_1, tt / ss
+   * - fr_c2_1
+     - 171.2 / 183.0
+     - 172.8 / 184.4
+     - 254.4 / 282.1
+     - none
+   * - fr_c2s_1
+     - 171.9 / 186.4
+     - 173.1 / 187.4
+     - 255.9 / 284.3
+     - 1.9 / 0.8 percent
+   * - fr_c2r_1
+     - 176.5 / 189.2
+     - 177.8 / 190.1
+     - 263.1 / 292.0
+     - 3.4 / 3.5 percent
+   * - fr_c2_2
+     - 135.9 / 148.2
+     - 136.9 / 149.0
+     - 198.5 / 220.6
+     - 21 percent faster
+   * - fr_c3_1
+     - 263.9 / 338.2
+     - 267.1 / 344.9
+     - 406.7 / 529.2
+     - 54 / 87 percent slower
+
+fr_c3_1 is slower on both edges because each of its networks switches X through three
+devices in series. Its network takes the widest single fingers (0.73 / 1.01 um), which
+raises the input capacitance only to 3.9 to 4.4 fF, and its output inverter is fr_c2_1's.
+A 0.58 um output NMOS cut about 15 ps from the falling edge but spread the rise over fall
+ratio to 0.88 to 1.18 over 5 to 50 fF, so the balanced 0.50 um was kept.
+
 Area
 ----
 
-Cell area is the placement area, sites times the 3.78 um height. The figures come from the
-lvs figures ``CELL.area_um2`` of ``signoff run signoff/fickle_ring.toml`` in the clean-clone
-``.ci/run`` of 2026-12-23 at 00:50 UTC.
+Cell area is the placement area, sites times the 3.78 um height, as the LEF's SIZE and the
+Liberty's ``area`` give it (``make lef`` and ``make liberty`` on 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -179,9 +312,9 @@ lvs figures ``CELL.area_um2`` of ``signoff run signoff/fickle_ring.toml`` in the
      - 6.72
      - 25.40
    * - fr_c2r_1
-     - 11
-     - 5.28
-     - 19.96
+     - 12
+     - 5.76
+     - 21.77
    * - fr_strsr_1
      - 18
      - 8.64
@@ -190,6 +323,18 @@ lvs figures ``CELL.area_um2`` of ``signoff run signoff/fickle_ring.toml`` in the
      - 22
      - 10.56
      - 39.92
+   * - fr_c2_2
+     - 10
+     - 4.80
+     - 18.14
+   * - fr_c2s_1
+     - 12
+     - 5.76
+     - 21.77
+   * - fr_c3_1
+     - 10
+     - 4.80
+     - 18.14
 
 For comparison, the kit's LEF gives sg13g2_mux2_1 (six gate columns, like fr_c2_1) 10
 sites and sg13g2_xor2_1 8 sites. fr_c2_1 meets the stretch bound of the specification, 17.01 um2, with nine sites.
@@ -440,11 +585,9 @@ that the weak control PMOS makes (RESET_B to Q fall, 362 ps at tt, SET_B to Q ri
 458 ps), which matters only at the release of a reset. The wide R inverter raises the R
 pin capacitance from 2.6 fF to 6.1 fF at tt, while F stays at 4.3 to 4.7 fF.
 
-fr_c2r_1 keeps fr_c2_1's sizes, and its single-finger series NMOS makes it slower: A to Q
-is 194.2 ps rising and 189.6 ps falling at tt, against 171.8 ps and 183.9 ps for fr_c2_1.
-In a deck of 100 ps ramps into 10 fF on the extracted cells (2026-12-22), a two-finger
-series NMOS cut the rising penalty from 19 to 12 percent at tt, for one more site, and
-fr_c2r_1 keeps the 11-site form.
+fr_c2r_1 used to keep fr_c2_1's sizes, and its single series NMOS made its rising Q 13
+percent slower, which every FIFO stage built on it would pay. It is now sized to within 5
+percent of fr_c2_1, as fr_c2s_1 is (see Transistor sizes).
 
 Beside the kit
 --------------
@@ -493,6 +636,91 @@ area, capacitance and leakage. The kit's energy counts only the two gates on the
 leaves out the feedback NAND2s, which switch after Q, so it is low. ``tests/test_kitref.py``
 simulates the same four kit gates in ngspice and finds every summed delay within 2.4
 percent of the simulation.
+
+The other C-elements
+~~~~~~~~~~~~~~~~~~~~
+
+Each of the new C-elements has a kit form of its own, timed by the same code path of
+``fickle_ring/kitref.py`` (``python -m fickle_ring.kitref --form fr_c3_1``), and
+``fickle_ring/kitcompare.py`` sets every C-element beside its form in
+``reports/kit_compare_tt.txt``. Both are rebuilt by ``make reports`` and compared with the
+committed files in ``signoff run``.
+
+.. list-table:: Kit forms
+   :header-rows: 1
+
+   * - Cell
+     - Kit form
+     - Kit gates
+     - Report
+   * - fr_c2_2
+     - Q = NAND2_2(NAND2(A, B), O21AI(A, B, Q))
+     - sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_nand2_2
+     - ``reports/kit_c2_2_tt.txt``
+   * - fr_c2s_1
+     - Q = NAND4(NAND2(A, B), NAND2(A, Q), NAND2(B, Q), SET_B)
+     - sg13g2_nand2_1, sg13g2_nand4_1
+     - ``reports/kit_c2s_1_tt.txt``
+   * - fr_c3_1
+     - Q = NAND4(NAND3(A, B, C), NAND2(A, Q), NAND2(B, Q), NAND2(C, Q))
+     - sg13g2_nand3_1, sg13g2_nand2_1, sg13g2_nand4_1
+     - ``reports/kit_c3_1_tt.txt``
+
+The kit has no two-drive NAND3, so fr_c2_2's form merges the two feedback NAND2s into one
+O21AI, which gives not((A1 + A2)·B1), and drives Q from sg13g2_nand2_2. Two other forms with
+a two-drive output gate are reported beside it (``reports/kit_c2_2_nor_tt.txt`` and
+``reports/kit_c2_2_aoi_tt.txt``). The A21OI_2 form is about 7 percent faster on its slower
+edge for four more sites, and the reference form is the NAND2_2 one. In fr_c2s_1's form,
+SET_B is the NAND4's fourth input and stays high on every arc.
+
+The table gives each figure as the cell's over its kit form's, at tt, 329.4 ps and
+64.8 fF (``reports/kit_compare_tt.txt`` of ``make reports`` on 2026-12-23). A delay is that
+of the slower data input, and the goal is at most 0.6 of the kit form's area and of each
+delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fr_c2_1
+     - fr_c2_2
+     - fr_c2s_1
+     - fr_c3_1
+   * - area, cell / kit (um2)
+     - 16.33 / 30.84, 0.529
+     - 18.14 / 27.22, 0.667
+     - 21.77 / 32.66, 0.667
+     - 18.14 / 41.73, 0.435
+   * - Q rise delay (ps)
+     - 361.0 / 354.0, 1.020
+     - 266.4 / 276.1, 0.965
+     - 350.7 / 355.5, 0.986
+     - 486.0 / 406.9, 1.194
+   * - Q fall delay (ps)
+     - 368.7 / 577.0, 0.639
+     - 272.0 / 420.6, 0.647
+     - 365.7 / 730.3, 0.501
+     - 562.9 / 755.5, 0.745
+   * - energy a transition (fJ)
+     - 9.37 / 6.82
+     - 11.38 / 9.45
+     - 11.40 / 7.24
+     - 12.26 / 8.51
+   * - leakage, mean of the held states (pW)
+     - 129.4 / 406.1
+     - 172.4 / 411.5
+     - 140.2 / 425.7
+     - 140.6 / 531.1
+
+fr_c3_1 meets the area goal and fr_c2s_1 the falling-delay goal. Every other goal is
+missed and stands in ``signoff/pending``. The kit forms rise through two fast gates (a
+NAND2 or NAND3, then the output NAND), and a static C-element rises through two series
+devices and its output inverter, so at this load the rising edges are alike. The kit forms
+fall through three or four series NMOS in their output NAND, which the C-elements beat,
+but by less than the goal asks. The cells take 0.27 to 0.42 of the kit forms' leakage. The
+kit forms' energy counts only the two gates on the path, as for fr_c2_1.
+``tests/test_kitref.py`` also simulates fr_c3_1's form in ngspice and finds every summed
+delay within the same bound as fr_c2_1's.
 
 Note that the stretch row c2_area_goal of ``signoff`` measures fr_c2_1 on the bounding box
 of the GDS, NWell overhang and half of each rail included, and reports 21.07 um2 there,

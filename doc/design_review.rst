@@ -372,3 +372,43 @@ Found while drawing and simulating
      - None yet. The edge passes two clock inverters and a mux transmission gate of
        0.42 / 0.60 um before the output inverter, and no sizing study of the path has been
        run (``benches/studies/detff_compare.txt``).
+   * - D10
+     - The characteriser's step of a tenth of an estimated output edge was 137.5 ps at
+       300 fF, while the ring stages switch that load in about 500 ps. Delays in the 300 fF
+       column were up to 4 percent off a run with an eighth of the step, and energy
+       integrals far more: fr_strsr_1's F rise_power at 329.4 ps and 300 fF read 1.04 fJ
+       against 16.0 fJ, which is the low point that finding R27 names.
+     - serious
+     - The step is at most 50 ps, which keeps the 300 fF column within 1 percent of the
+       finer run in delay and 2 percent in energy (``tests/test_trim.py``, heavy-load test).
+   * - D11
+     - At 1 fF the input ramps of 1.263 ns and 2.507 ns began before the last walk edge of
+       the deck had ended, because the walk's edges were one settling time apart. The
+       energy of those points took in part of the walk edge (fr_detff_1's D energy read
+       25.2 fJ at 2.51 ns against 3.1 fJ), while delays moved by under 1 ps.
+     - serious
+     - The walk is timed edge by edge and the measured ramp starts 0.3 ns after the last
+       walk edge has ended (``tests/test_trim.py``, walk tests).
+   * - D12
+     - Where several side states allow an arc, the transition table took the transition of
+       the state with the longest delay. States whose delays tie within a picosecond can
+       differ by half in their transition (fr_strss_1's SET_B to Q rise at 300 fF: 2.89 ns
+       and 4.44 ns), so the table jumped between states with the simulator's step.
+     - minor
+     - The transition table takes the longest transition over the side states, and the
+       delay table the longest delay (``tests/test_characterise.py``, worst side state;
+       arcs item of ``signoff run``).
+   * - D13
+     - fr_c2r_1 re-sized to fr_c2_1's delays needs 12.04 sites with its reset devices
+       0.12 um from the left edge.
+     - minor
+     - The reset devices start 0.105 um from the edge, so that two such edges side by
+       side keep the 0.21 um Activ space, and the cell takes 12 sites (abutment item of
+       ``signoff run``).
+   * - D14
+     - The static C-elements miss the goal of 0.6 of their kit forms' delay at the middle
+       grid point. The kit forms rise through two fast gates, as fast as a C-element's two
+       series devices and output inverter, and fr_c2_2 and fr_c2s_1 also miss the area
+       goal (``reports/kit_compare_tt.txt``).
+     - minor
+     - None yet. The misses stand in ``signoff/pending`` with their ratios.

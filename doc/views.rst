@@ -165,7 +165,9 @@ every held state in which the arc can happen.
   table's slew, into a capacitor of the table's load. Before the measured edge the inputs
   walk from a state that sets Q to the held state of the arc, so the other input and the
   held value of Q are set first. Where more than one held state allows the arc, each is
-  simulated and the table takes the slowest at each point.
+  simulated, and at each point the delay table takes the longest delay and the transition
+  table the longest transition. The transition is not taken from the slowest state alone,
+  because states whose delays tie can differ by half in their transition.
 * Energy. The internal energy of an output edge is the energy drawn from VDD during the
   edge, less the load's CV² on a rising output. An input pin's energy is measured on
   edges that leave Q where it is. The leakage over the window, under 0.05 fJ, is left in.
@@ -177,10 +179,19 @@ every held state in which the arc can happen.
 fr_detff_1 is given in ``cells/logic.toml`` by its clock, its data pin and the two latch
 nodes of the schematic (lo and hi), which the leakage operating point presets. Before a
 measured CLK edge the deck clocks one level into both latches with two CLK edges, then
-moves D to the other level one settling step (at least 1 ns) ahead of the edge. Each CLK
+moves D to the other level 0.3 ns ahead of the edge. Each CLK
 edge has its own delay and slew tables. The output's energy is the mean of the two CLK
 edges, CLK's energy comes from edges with D equal to Q, and D's from D edges at both CLK
 levels and both levels of Q. The flip-flop adds 17 ngspice runs a corner.
+
+Each walk edge waits 0.3 ns before the next edge, or until Q has settled at the table's
+load where the edge moves Q (1 ns plus 80 ns per pF), and the measured ramp starts after
+the last walk edge has ended. The energy window runs from the start of the measured ramp
+to one settling time after its end. The time step is a tenth of an estimate of the output
+edge (25 ps plus 4.5 ps per fF), at most 50 ps. The estimate fits fr_c2_1's weak output,
+and the cap keeps the ring stages' 300 fF column within 1 percent of a run with an eighth
+of the step. An edge that leaves Q where it is may take a fortieth of a slow input ramp as
+its step instead, which moved no input energy by more than 2 percent.
 
 One ngspice process measures a whole table (49 transients) on one thread, and a pool of
 worker processes shares the cores. ``WORKERS`` sets its size (``make liberty
@@ -269,8 +280,17 @@ figures of the kit's own LEF to their last decimal (0.0001 um²), which a unit t
      - A 0.338, B 0.338
      - 0.682
    * - fr_c2r_1
-     - A 0.338, B 0.338, RESET_B 0.164
+     - A 0.419, B 0.419, RESET_B 0.289
      - 0.682
+   * - fr_c2_2
+     - A 0.338, B 0.338
+     - 0.585
+   * - fr_c2s_1
+     - A 0.338, B 0.338, SET_B 0.164
+     - 0.525
+   * - fr_c3_1
+     - A 0.452, B 0.452, C 0.452
+     - 0.525
    * - fr_strs_1
      - F 0.452, R 0.494
      - 0.917
@@ -307,5 +327,6 @@ cell. The layouts therefore name the midpoints with labels, as the schematics do
 test runs the deck with its default options on every cell of the library and requires
 "Comparison mode: PASS". A copy of the CDL with one width changed in fr_c2_1, a copy
 with the gate of one fr_c2r_1 device moved from B to A, and a copy with one feedback NMOS
-of fr_detff_1 clocked by cn instead of cp, must not match. All six cells matched in
-``make unit`` on 2026-12-23, each in about 4 s. fr_detff_1 needs no net labels.
+of fr_detff_1 clocked by cn instead of cp, must not match. All nine cells matched in
+``make unit`` on 2026-12-23, each in about 4 s. fr_detff_1 needs no net labels, and
+fr_c3_1 names q1, r1 and X.

@@ -20,7 +20,7 @@ from fickle_ring import ROOT, logic
 from fickle_ring import characterise as ch
 
 FLIP_FLOP = "fr_detff_1"
-RELEASE_CELLS = ("fr_c2r_1", "fr_strsr_1", "fr_strss_1")
+RELEASE_CELLS = ("fr_c2r_1", "fr_strsr_1", "fr_strss_1", "fr_c2s_1")
 CONTROLS = ("RESET_B", "SET_B")
 
 # bound the verdicts

@@ -210,9 +210,18 @@ class Clocked:
         return steps
 
     def output_moves(self, path):
-        """Whether Q can move at each step of 'path': at every CLK edge, since Q starts unknown."""
-        at = self.inputs.index(self.clock)
-        return [before[at] != after[at] for before, after in zip(path, path[1:])]
+        """Whether Q can move at each step of 'path': at a CLK edge that takes a new D.
+
+        Q is unknown before the first CLK edge, so that edge always counts as a move.
+        """
+        clock, data = self.inputs.index(self.clock), self.inputs.index(self.data)
+        held, moves = None, []
+        for before, after in zip(path, path[1:]):
+            edge = before[clock] != after[clock]
+            moves.append(edge and after[data] != held)
+            if edge:
+                held = after[data]
+        return moves
 
     def statetable(self):
         """Rows of a Liberty statetable on (CLK, D), edge rows first, then the held levels."""

@@ -115,8 +115,9 @@ def test_flat_liberty_picks_each_edge_slower_input(tmp_path, kit_liberty, capsys
 
 
 def test_report_matches_the_committed_one(tmp_path, kit_liberty):
-    print("fr_c2_1 of lib/fickle_ring_tt.lib beside its kit form, as in the committed report")
-    code, out = compare(tmp_path, kit_liberty, ROOT / "lib" / "fickle_ring_tt.lib", "fr_c2_1")
+    print("the C-elements of lib/fickle_ring_tt.lib beside their kit forms, as in the committed report")
+    code, out = compare(tmp_path, kit_liberty, ROOT / "lib" / "fickle_ring_tt.lib",
+                        "fr_c2_1", "fr_c2_2", "fr_c2s_1", "fr_c3_1")
     assert code == 0
     text = out.read_text()
     assert text == (ROOT / "reports" / "kit_compare_tt.txt").read_text()
@@ -124,11 +125,10 @@ def test_report_matches_the_committed_one(tmp_path, kit_liberty):
 
 
 def test_cell_missing_from_the_library_fails(tmp_path, kit_liberty, capsys):
-    print("fr_c3_1 has no Liberty yet: a clear error and no report")
-    code, out = compare(tmp_path, kit_liberty, ROOT / "lib" / "fickle_ring_tt.lib",
-                        "fr_c2_1", "fr_c3_1")
+    print("a library Liberty without fr_c3_1: a clear error and no report")
+    code, out = compare(tmp_path, kit_liberty, CASES / "unequal.lib", "fr_c2_1", "fr_c3_1")
     assert code == 1
-    assert "fickle_ring_tt.lib has no cell fr_c3_1" in capsys.readouterr().err
+    assert "unequal.lib has no cell fr_c3_1" in capsys.readouterr().err
     assert not out.exists()
 
 

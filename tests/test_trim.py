@@ -187,3 +187,13 @@ def test_missing_cell_fails(tmp_path):
         libdiff.compare(before, after, ["fr_x"])
     with pytest.raises(libdiff.DiffError, match="in one file only"):
         libdiff.compare(before, after)
+
+
+@pytest.mark.parametrize("path, moves", [
+    ([(1, 1), (0, 1), (1, 1), (1, 0)], [True, False, False]),
+    ([(0, 0), (1, 0), (1, 1), (0, 1)], [True, False, True]),
+])
+def test_flip_flop_walk_moves_q_only_at_a_clock_edge_with_new_data(path, moves):
+    flop = logic.load()["fr_detff_1"]
+    print(f"{path}: {flop.output_moves(path)}")
+    assert flop.output_moves(path) == moves

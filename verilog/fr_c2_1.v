@@ -32,8 +32,8 @@ module fr_c2_1 (Q, A, B);
 
     specify
         // cell_rise and cell_fall at index_1[1] and index_2[1], 0.0966 ns input slew and 0.0234 pF load
-        (A => Q) = (0.171828, 0.183873);
-        (B => Q) = (0.173432, 0.185238);
+        (A => Q) = (0.171185, 0.182979);
+        (B => Q) = (0.17279, 0.184377);
     endspecify
 
 endmodule

@@ -46,9 +46,9 @@ module fr_c2r_1 (Q, A, B, RESET_B);
 
     specify
         // cell_rise and cell_fall at index_1[1] and index_2[1], 0.0966 ns input slew and 0.0234 pF load
-        (A => Q) = (0.194249, 0.189578);
-        (B => Q) = (0.195757, 0.190425);
-        (RESET_B => Q) = (0.20573, 0.329456);
+        (A => Q) = (0.176509, 0.189239);
+        (B => Q) = (0.177757, 0.190107);
+        (RESET_B => Q) = (0.185146, 0.366018);
     endspecify
 
 endmodule

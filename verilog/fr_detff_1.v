@@ -112,8 +112,8 @@ module fr_detff_1 (Q, CLK, D);
 
     specify
         // cell_rise and cell_fall at index_1[1] and index_2[1], 0.0966 ns input slew and 0.0234 pF load
-        (posedge CLK => (Q : D)) = (0.33543, 0.29843);
-        (negedge CLK => (Q : D)) = (0.30327, 0.36322);
+        (posedge CLK => (Q : D)) = (0.335427, 0.298544);
+        (negedge CLK => (Q : D)) = (0.303324, 0.363239);
     endspecify
 
 endmodule

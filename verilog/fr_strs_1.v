@@ -32,8 +32,8 @@ module fr_strs_1 (Q, F, R);
 
     specify
         // cell_rise and cell_fall at index_1[1] and index_2[1], 0.0966 ns input slew and 0.0234 pF load
-        (F => Q) = (0.122952, 0.136313);
-        (R -=> Q) = (0.146051, 0.156025);
+        (F => Q) = (0.122434, 0.135584);
+        (R -=> Q) = (0.145627, 0.155528);
     endspecify
 
 endmodule

@@ -46,9 +46,9 @@ module fr_strsr_1 (Q, F, R, RESET_B);
 
     specify
         // cell_rise and cell_fall at index_1[1] and index_2[1], 0.0966 ns input slew and 0.0234 pF load
-        (F => Q) = (0.135322, 0.144179);
-        (R -=> Q) = (0.156385, 0.163497);
-        (RESET_B => Q) = (0.13841, 0.362412);
+        (F => Q) = (0.135324, 0.143458);
+        (R -=> Q) = (0.155842, 0.163015);
+        (RESET_B => Q) = (0.13841, 0.362167);
     endspecify
 
 endmodule

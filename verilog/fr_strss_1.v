@@ -46,9 +46,9 @@ module fr_strss_1 (Q, F, R, SET_B);
 
     specify
         // cell_rise and cell_fall at index_1[1] and index_2[1], 0.0966 ns input slew and 0.0234 pF load
-        (F => Q) = (0.129354, 0.143129);
-        (R -=> Q) = (0.151837, 0.163771);
-        (SET_B -=> Q) = (0.457683, 0.074696);
+        (F => Q) = (0.128821, 0.142389);
+        (R -=> Q) = (0.151436, 0.16377);
+        (SET_B -=> Q) = (0.457634, 0.0746958);
     endspecify
 
 endmodule

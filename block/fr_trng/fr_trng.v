@@ -194,8 +194,8 @@ module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, sample_clk, random
   fr_detff_1 fifo_3_bit_3 (.D(fifo_data_2[3]), .CLK(fifo_stage[3]), .Q(out_data[3]));
 
   // spare cells
-  // Each input has its own tie cell. The spares see both C-element inputs low and hold Q
-  // low, and RESET_B is tied high, which leaves reset inactive.
+  // Each input has its own tie cell. The spares see every C-element input low and hold Q
+  // low, and RESET_B and SET_B are tied high, which leaves reset and set inactive.
   wire spare_c2_a, spare_c2_b;
   sg13g2_tielo spare_tie_c2_a (.L_LO(spare_c2_a));
   sg13g2_tielo spare_tie_c2_b (.L_LO(spare_c2_b));
@@ -205,4 +205,18 @@ module fr_trng (ring_reset_b, ring_tap, ref_reset_b, ref_tap, sample_clk, random
   sg13g2_tielo spare_tie_c2r_b (.L_LO(spare_c2r_b));
   sg13g2_tiehi spare_tie_c2r_reset_b (.L_HI(spare_c2r_reset_b));
   fr_c2r_1 spare_c2r (.A(spare_c2r_a), .B(spare_c2r_b), .RESET_B(spare_c2r_reset_b), .Q());
+  wire spare_c2x2_a, spare_c2x2_b;
+  sg13g2_tielo spare_tie_c2x2_a (.L_LO(spare_c2x2_a));
+  sg13g2_tielo spare_tie_c2x2_b (.L_LO(spare_c2x2_b));
+  fr_c2_2 spare_c2x2 (.A(spare_c2x2_a), .B(spare_c2x2_b), .Q());
+  wire spare_c2s_a, spare_c2s_b, spare_c2s_set_b;
+  sg13g2_tielo spare_tie_c2s_a (.L_LO(spare_c2s_a));
+  sg13g2_tielo spare_tie_c2s_b (.L_LO(spare_c2s_b));
+  sg13g2_tiehi spare_tie_c2s_set_b (.L_HI(spare_c2s_set_b));
+  fr_c2s_1 spare_c2s (.A(spare_c2s_a), .B(spare_c2s_b), .SET_B(spare_c2s_set_b), .Q());
+  wire spare_c3_a, spare_c3_b, spare_c3_c;
+  sg13g2_tielo spare_tie_c3_a (.L_LO(spare_c3_a));
+  sg13g2_tielo spare_tie_c3_b (.L_LO(spare_c3_b));
+  sg13g2_tielo spare_tie_c3_c (.L_LO(spare_c3_c));
+  fr_c3_1 spare_c3 (.A(spare_c3_a), .B(spare_c3_b), .C(spare_c3_c), .Q());
 endmodule
