@@ -30,6 +30,10 @@ def misread_before(cell, point, size):
 
 
 # the trim against the characteriser before it
+# Both files of a corner are fickle_ring/liberty.py's output for the six cells of e6d1108,
+# drawn and extracted at that commit, with that commit's release windows. The before files
+# come from that commit's characteriser with the longest transition over side states, and
+# the after files from the present characteriser.
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_trim_keeps_every_table(corner):
