@@ -199,6 +199,77 @@ WORKERS=4``, the default). Every run has its own folder under ``build/characteri
 ngspice error, a failed measurement or an output that has not settled by the end of its
 window stops the characterisation, and no figure is ever filled in.
 
+Cost
+~~~~
+
+The characteriser prints each cell's ngspice runs and the CPU time they took, at both
+corners, and writes them into ``figures.json``. Loading the kit's models takes about
+0.12 s of a table's 4 s, so the cost lies in the time points of each transient, and the
+trim of 2026-12-23 cut those: the walk's idle time, the quiet runs' step under a slow
+ramp, and the walk's settling for Q where Q does not move. The table gives core-minutes
+a cell at tt and ss, from two runs on this machine with four workers on 2026-12-23, on
+the same extracted netlists of the nine cells. The first ran the characteriser of e6d1108
+with the walk and step of that commit, and the second the present one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - ngspice runs
+     - before the trim
+     - after the trim
+   * - fr_c2_1
+     - 26
+     - 0.83
+     - 0.49
+   * - fr_strs_1
+     - 26
+     - 1.36
+     - 0.83
+   * - fr_c2r_1
+     - 62
+     - 2.17
+     - 1.32
+   * - fr_strsr_1
+     - 62
+     - 3.49
+     - 1.97
+   * - fr_strss_1
+     - 62
+     - 4.31
+     - 2.49
+   * - fr_c2_2
+     - 26
+     - 0.95
+     - 0.59
+   * - fr_c2s_1
+     - 62
+     - 2.33
+     - 1.36
+   * - fr_c3_1
+     - 86
+     - 3.33
+     - 1.47
+   * - fr_detff_1
+     - 34
+     - 3.30
+     - 1.78
+   * - all nine
+     - 446
+     - 22.07
+     - 12.30
+
+A cell costs 1.4 core-minutes on average, and fr_strss_1 the most, because it has eight
+switching tables and each table's cost lies in its output-settling windows. fr_strss_1
+stays above the budget of 2 core-minutes a cell and stands in ``signoff/pending``. The
+``characterise`` stage of ``make check`` prints the whole stage's CPU time.
+
+``tests/test_trim.py`` shows that the trim moved no delay or slew table entry of the six
+cells of e6d1108 by more than 5 percent or 2 ps, and no pin's rise plus fall energy by
+more than a factor of 1.35, outside the points that the old characteriser read wrongly
+(the 300 fF column and the slowest ramps at 1 fF, see :doc:`design_review`, D10 and D11).
+The comparison is ``python -m fickle_ring.libdiff BEFORE AFTER``, on two Liberty files.
+
 Verilog models
 --------------
 
