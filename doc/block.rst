@@ -49,8 +49,9 @@ has no role yet.
        fr_detff_1
      - empty after ``fifo_reset_b``
    * - spare cells
-     - one fr_c2_1 with both inputs tied low and one fr_c2r_1 with its inputs tied low and
-       RESET_B tied high, each input through its own kit tie cell
+     - one each of fr_c2_1, fr_c2_2 and fr_c3_1 with every input tied low, and one each
+       of fr_c2r_1 and fr_c2s_1 with A and B tied low and RESET_B or SET_B tied high, each
+       input through its own kit tie cell
      - built
 
 While ``ring_reset_b`` is low the custom ring's even stages hold 1, 0, 1, 0 and every odd
@@ -612,9 +613,9 @@ took 0.31 s of that run.
 Results
 -------
 
-These figures come from the flow run of ``make all`` on 2026-12-23 at 06:02 UTC, with
-NUM_CORES = 4 and the sampler and the FIFO in place, and from the routed item of ``signoff
-run`` on the same block.
+These figures come from the flow run of ``make block`` on 2026-12-23 at 13:06 UTC, with
+NUM_CORES = 4, the sampler and the FIFO in place and the spares of fr_c2_2, fr_c2s_1 and
+fr_c3_1 added, and from the routed item of ``signoff run`` on the same block.
 
 .. list-table::
    :header-rows: 1
@@ -622,22 +623,22 @@ run`` on the same block.
    * - Figure
      - Value
    * - instances of the netlist
-     - 127: 39 ``fr_`` cells, and 88 kit cells (28 inverters, 3 buffers, 12 delay cells,
-       16 OR2, 16 A22OI, 4 NAND2, 4 NOR2, 5 tie cells)
+     - 138: 42 ``fr_`` cells, and 96 kit cells (28 inverters, 3 buffers, 12 delay cells,
+       16 OR2, 16 A22OI, 4 NAND2, 4 NOR2, 13 tie cells)
    * - cell area
-     - 2108 um2, of which 1339.1 um2 is ``fr_`` cells
+     - 2226 um2, of which 1399.0 um2 is ``fr_`` cells
    * - fill cells added
-     - 653
+     - 633
    * - die
-     - 142.56 um by 142.38 um, core utilisation 21 percent
+     - 142.56 um by 142.38 um, core utilisation 22 percent
    * - netlist comparison
      - passes after synthesis, floorplan, placement, CTS, routing and finish
    * - detailed routing
      - 0 violations
    * - kit DRC and LVS of the merged GDS
-     - no violation, 1212 devices match (routed item of ``signoff run`` on 2026-12-23 at 06:10 UTC)
+     - no violation, 1286 devices match (routed item of ``signoff run`` on 2026-12-23 at 13:09 UTC)
    * - flow time
-     - 75 s wall, 164 s CPU, netlist comparisons included
+     - 62 s wall, 157 s CPU, netlist comparisons included
 
 Simulating the routed block with SDF
 ------------------------------------

@@ -262,7 +262,10 @@ with the walk and step of that commit, and the second the present one.
 A cell costs 1.4 core-minutes on average, and fr_strss_1 the most, because it has eight
 switching tables and each table's cost lies in its output-settling windows. fr_strss_1
 stays above the budget of 2 core-minutes a cell and stands in ``signoff/pending``. The
-``characterise`` stage of ``make check`` prints the whole stage's CPU time.
+``characterise`` stage of ``make check`` prints the whole stage's CPU time. In the
+clean-clone ``.ci/run`` of 2026-12-23 at 13:26 UTC it took 757 s of CPU (12.6
+core-minutes) for the nine cells, with the same figure a cell as the table to within
+0.05 core-minutes.
 
 ``tests/test_trim.py`` shows that the trim moved no delay or slew table entry of the six
 cells of e6d1108 by more than 5 percent or 2 ps, and no pin's rise plus fall energy by
