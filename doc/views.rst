@@ -189,9 +189,11 @@ load where the edge moves Q (1 ns plus 80 ns per pF), and the measured ramp star
 the last walk edge has ended. The energy window runs from the start of the measured ramp
 to one settling time after its end. The time step is a tenth of an estimate of the output
 edge (25 ps plus 4.5 ps per fF), at most 50 ps. The estimate fits fr_c2_1's weak output,
-and the cap keeps the ring stages' 300 fF column within 1 percent of a run with an eighth
-of the step. An edge that leaves Q where it is may take a fortieth of a slow input ramp as
-its step instead, which moved no input energy by more than 2 percent.
+and the cap kept the 300 fF points of fr_strs_1's R to Q and fr_strsr_1's F to Q within
+1 percent of a run with an eighth of the step (ngspice runs of 2026-12-23). An edge that
+leaves Q where it is may take a fortieth of a slow input ramp as its step instead. On one
+of fr_strss_1's quiet decks at tt (F falling with Q high) that moved the input energy by
+under 2 percent at every slew and cut the run's time by two thirds (the same day).
 
 One ngspice process measures a whole table (49 transients) on one thread, and a pool of
 worker processes shares the cores. ``WORKERS`` sets its size (``make liberty

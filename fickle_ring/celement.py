@@ -49,6 +49,17 @@ def r(value):
     return round(value, 3)
 
 
+def strapped_gates(cell, gates, below, above):
+    """Paint the network's gate columns, joining the pair 'below' under the NMOS strip and
+    the pair 'above' over the PMOS strip; the other columns stop short of the straps."""
+    for k, gate in enumerate(gates):
+        bottom = B_STRAP[0] if k in below else SHORT_GATE_BOTTOM
+        top = A_STRAP[1] if k in above else SHORT_GATE_TOP
+        cell.paint("poly", gate, bottom, r(gate + GATE), top)
+    cell.paint("poly", gates[below[0]], B_STRAP[0], r(gates[below[1]] + GATE), B_STRAP[1])
+    cell.paint("poly", gates[above[0]], A_STRAP[0], r(gates[above[1]] + GATE), A_STRAP[1])
+
+
 def width(wn, wp, wn_out, wp_out):
     """Width of the core from its left Activ edge to its right Activ edge."""
     return r(2 * CUT_IN_ACTIV + CUT + 5 * PITCH + ACTIV_SPACE + 0.95)
@@ -87,12 +98,7 @@ def draw(cell, x0, wn, wp, wn_out, wp_out, reset=False, output=True):
     paint("pdiff", x0, P_BOTTOM, right, p_top)
 
     # network gates and the A and B straps
-    for k, gate in enumerate(gates):
-        bottom = B_STRAP[0] if k in (0, 4) else SHORT_GATE_BOTTOM
-        top = A_STRAP[1] if k in (1, 3) else SHORT_GATE_TOP
-        paint("poly", gate, bottom, r(gate + GATE), top)
-    paint("poly", gates[0], B_STRAP[0], r(gates[4] + GATE), B_STRAP[1])
-    paint("poly", gates[1], A_STRAP[0], r(gates[3] + GATE), A_STRAP[1])
+    strapped_gates(cell, gates, (0, 4), (1, 3))
 
     # NMOS contacts: m1 VSS m2 m1 X m2
     low_bottom = r(N_BOTTOM + CUT_IN_ACTIV)
@@ -531,12 +537,7 @@ def three_input_network(cell, x0, wn, wp):
     paint("pdiff", x0, P_BOTTOM, right, p_top)
 
     # gates, with C strapped below the NMOS and B above the PMOS
-    for k, gate in enumerate(gates):
-        bottom = B_STRAP[0] if k in (0, 5) else SHORT_GATE_BOTTOM
-        top = A_STRAP[1] if k in (1, 4) else SHORT_GATE_TOP
-        paint("poly", gate, bottom, r(gate + GATE), top)
-    paint("poly", gates[0], B_STRAP[0], r(gates[5] + GATE), B_STRAP[1])
-    paint("poly", gates[1], A_STRAP[0], r(gates[4] + GATE), A_STRAP[1])
+    strapped_gates(cell, gates, (0, 5), (1, 4))
 
     # NMOS contacts: VSS X q1 X q1 VSS
     low_bottom = r(N_BOTTOM + CUT_IN_ACTIV)
