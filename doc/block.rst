@@ -240,7 +240,8 @@ while the request and its acknowledge differ.
      - puts the word on ``in_data`` while ``in_req`` equals ``in_ack``
    * - 2
      - producer
-     - toggles ``in_req``, no earlier than ``in_data`` changes
+     - toggles ``in_req`` once ``in_data`` has settled, or together with it where both
+       switch as fast as the budget below assumes
    * - 3
      - FIFO
      - takes the word in stage 0 and toggles ``in_ack``, after which ``in_data`` may
@@ -254,9 +255,15 @@ while the request and its acknowledge differ.
        ``out_data`` holds until that edge
 
 Steps 1 to 3 of the next word can overlap steps 4 and 5 of this one. The producer may
-change ``in_data`` and ``in_req`` together, because the C-element of stage 0 delays the
-clock by more than the setup time (see the budget below). The consumer may toggle
-``out_ack`` at once, because ``out_data`` changes only after stage 3 has fired again.
+change ``in_data`` and ``in_req`` together only on edges as fast as the budget below
+assumes, a 20 ps slew from 20 to 80 percent, where the C-element of stage 0 delays the
+clock by more than the setup time. Slower edges can make the registers of stage 0 take a
+wrong word, because D reaches the latch of fr_detff_1 through a transmission gate and the
+latch keeps whatever level D has reached when the gate closes (section Setup and hold in
+:doc:`cells`). If your producer's edges are slower, let ``in_data`` settle for
+fr_detff_1's setup at that slew, as the Liberty files give it, before ``in_req`` toggles.
+The consumer may toggle ``out_ack`` at once, because ``out_data`` changes only after
+stage 3 has fired again.
 
 Reset
 ~~~~~

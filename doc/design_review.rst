@@ -412,3 +412,8 @@ Found while drawing and simulating
        goal (``reports/kit_compare_tt.txt``).
      - minor
      - None yet. The misses stand in ``signoff/pending`` with their ratios.
+   * - D15
+     - The block guide let the producer move ``in_data`` and ``in_req`` together at any
+       slew. Its budget assumes 20 ps edges, and slower ones can give stage 0 a wrong word.
+     - serious
+     - The guide allows it only on such edges (:doc:`block`).
