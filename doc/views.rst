@@ -264,8 +264,9 @@ with the walk and step of that commit, and the second the present one.
 A cell costs 1.4 core-minutes on average, and fr_strss_1 the most, because it has eight
 switching tables and each table's cost lies in its output-settling windows. fr_strss_1
 stays above the budget of 2 core-minutes a cell. fr_strsr_1 took 1.98, 2.28 and 2.32
-core-minutes in three clean-clone runs of 2026-12-23 and 2026-12-24, and fr_detff_1 took
-2.19 in the last of them, whose characterise stage took 15.3 core-minutes, so all three
+core-minutes in the clean-clone runs of 2026-12-23 at 13:26 and 14:06 UTC and of
+2026-12-24 at 00:11 UTC, and fr_detff_1 took 2.19 in the last of them, whose characterise
+stage took 15.3 core-minutes, so all three
 stand in ``signoff/pending``. The
 ``characterise`` stage of ``make check`` prints the whole stage's CPU time. In the
 clean-clone ``.ci/run`` of 2026-12-23 at 13:26 UTC it took 757 s of CPU (12.6
